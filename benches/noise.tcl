@@ -1,0 +1,94 @@
+# noise bench figures
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root scripts]
+package require saiga::measure 1.0
+cd $env(SIGNOFF_DIR)
+
+set period 1e-6
+set harmonics {1 3 5 7}
+set blocks {
+    pair      {xamp.xmp}
+    tail      {xamp.xmt}
+    cascodes  {xamp.xmc xamp.xmn}
+    sinks     {xamp.xms xamp.xmf}
+    loads     {xamp.xrl}
+    cmfb      {xamp.xme xamp.xrdeg xamp.xmo xamp.xro}
+    sense     {xamp.xmb xamp.xmr xamp.xmi}
+    bias      {xbias.}
+    demod     {xdemod.}
+    lpf       {xlpf.}
+}
+
+# Return the block of a device total, or an empty string for a part.
+proc block_of {name} {
+    if {[regexp {^onoise\.m\.(.+)\.msky130_fd_pr__[a-z0-9_]+$} $name -> path]} {
+    } elseif {[regexp {^onoise_r\.(.+)\.(rbody|rhead)$} $name -> path]} {
+    } else {
+        return ""
+    }
+    foreach {block prefixes} $::blocks {
+        foreach prefix $prefixes {
+            if {[string match $prefix* $path]} {
+                return $block
+            }
+        }
+    }
+    return bench
+}
+
+# Return the output density of each block at one row of a noise record.
+proc block_densities {data row} {
+    set power [dict create]
+    dict for {name values} $data {
+        set block [block_of $name]
+        if {$block ne ""} {
+            set sum [expr {[dict exists $power $block] ? [dict get $power $block] : 0.0}]
+            dict set power $block [expr {$sum + [lindex $values $row] ** 2}]
+        }
+    }
+    if {![dict size $power]} {
+        error "no device densities in the noise record"
+    }
+    dict map {block value} $power {expr {sqrt($value)}}
+}
+
+# read the core gain and bandwidth echoed by the deck
+foreach name {core_gain_db bandwidth_hz} {
+    set scalar($name) [saiga::measure::logged run.log $name]
+}
+
+# fold each block's input-referred density over the odd harmonics
+puts "reading noise_gain.txt and noise_core.txt"
+lassign [saiga::measure::wave::vector [saiga::measure::wave::read noise_gain.txt] gain] frequency gain
+set core [saiga::measure::wave::read noise_core.txt]
+lassign [saiga::measure::wave::vector $core onoise_spectrum] coreFrequency total
+if {$frequency ne $coreFrequency || [llength $frequency] != 7} {
+    error "noise_gain.txt and noise_core.txt must both hold 1 to 7 MHz in 1 MHz steps"
+}
+foreach k $harmonics {
+    set row [expr {$k - 1}]
+    set g [lindex $gain $row]
+    dict set folded total $k [saiga::measure::noise::refer [lindex $total $row] $g]
+    dict for {block density} [block_densities $core $row] {
+        dict set folded $block $k [saiga::measure::noise::refer $density $g]
+    }
+}
+dict for {block densities} $folded {
+    set share($block) [saiga::measure::noise::fold $densities]
+}
+
+# refer the filter resistors through the channel gain
+puts "reading noise_filter.txt"
+set filter [block_densities [saiga::measure::wave::read noise_filter.txt] 0]
+set settling [expr {1 - 4 / (2 * acos(-1) * $scalar(bandwidth_hz) * $period)}]
+set channelGain [expr {10 ** ($scalar(core_gain_db) / 20) * $settling}]
+set share(filter) [saiga::measure::noise::refer [dict get $filter lpf] $channelGain]
+
+set density [saiga::measure::noise::rss [dict create core $share(total) filter $share(filter)]]
+puts [saiga::measure::figure density_nv [expr {1e9 * $density}]]
+foreach block [lsort [array names share]] {
+    if {$block ne "total"} {
+        puts [saiga::measure::figure share_${block}_nv [expr {1e9 * $share($block)}]]
+    }
+}

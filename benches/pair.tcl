@@ -1,0 +1,45 @@
+# gain and offset from a +dC and -dC pair of records
+#
+# usage: tclsh benches/pair.tcl PREFIX VIN START OFFSET_FIGURE
+# Reads PREFIX_1.txt and PREFIX_-1.txt from the run folder. Vector vd or vo is
+# the channel output; va (amplifier output) and idd (supply current) are used
+# where the record has them.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root scripts]
+package require saiga::measure 1.0
+cd $env(SIGNOFF_DIR)
+
+lassign $argv prefix vin start offset_figure
+set period 1e-6
+set edge 0.501e-6
+set count 4
+
+# average each polarity's record over whole periods
+foreach sign {1 -1} {
+    puts "reading ${prefix}_$sign.txt"
+    set data [saiga::measure::wave::read ${prefix}_$sign.txt]
+    set output [expr {[dict exists $data vd] ? "vd" : "vo"}]
+    lassign [saiga::measure::wave::vector $data $output] time values
+    set channel($sign) [saiga::measure::wave::average $time $values $start $period $count]
+    if {[dict exists $data va]} {
+        lassign [saiga::measure::wave::vector $data va] time values
+        set amplifier($sign) [saiga::measure::demod::average $time $values $start $period $count $edge]
+    }
+    if {[dict exists $data idd]} {
+        lassign [saiga::measure::wave::vector $data idd] time values
+        set current($sign) [saiga::measure::wave::average $time $values $start $period $count]
+    }
+}
+
+# gain from the difference, offset from the sum
+set result [saiga::measure::gain::extract $channel(1) $channel(-1) $vin]
+puts [saiga::measure::figure gain_db [dict get $result gain_db]]
+puts [saiga::measure::figure $offset_figure [expr {1e6 * [dict get $result offset_in]}]]
+if {[info exists amplifier]} {
+    set core [saiga::measure::gain::extract $amplifier(1) $amplifier(-1) $vin]
+    puts [saiga::measure::figure amp_gain_db [dict get $core gain_db]]
+}
+if {[info exists current]} {
+    puts [saiga::measure::figure idd_ua [expr {1e6 * ($current(1) + $current(-1)) / 2}]]
+}

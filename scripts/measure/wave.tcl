@@ -1,0 +1,222 @@
+# Waveform files and window averages
+
+namespace eval ::saiga::measure::wave {}
+
+# Read an ngspice wrdata file written under wr_singlescale and wr_vecnames.
+# Returns a dict of vector name to a list of doubles, the scale first.
+proc ::saiga::measure::wave::read {path} {
+    if {![file isfile $path]} {
+        error "waveform file $path does not exist"
+    }
+
+    # Load the whole file
+    set channel [open $path r]
+    try {
+        set text [::read $channel]
+    } finally {
+        close $channel
+    }
+
+    # Split into header and rows
+    set names {}
+    set rows 0
+    set lineNumbers {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {![llength $names]} {
+            foreach field $fields {
+                if {![catch {::saiga::measure::Number $field header}]} {
+                    error "$path:$lineNumber: no header of vector names,\
+                        found \"$field\" instead"
+                }
+            }
+            # wrdata all repeats the scale as the second column
+            set scaleCopy [expr {[llength $fields] > 2
+                && [lindex $fields 0] eq [lindex $fields 1]}]
+            if {$scaleCopy} {
+                set fields [lreplace $fields 1 1]
+            }
+            if {[llength [lsort -unique $fields]] != [llength $fields]} {
+                error "$path:$lineNumber: repeated vector name in header\
+                    \"$fields\""
+            }
+            set names $fields
+            set columnCount [llength $names]
+            continue
+        }
+        if {$scaleCopy && [llength $fields] == $columnCount + 1} {
+            if {[lindex $fields 0] ne [lindex $fields 1]} {
+                error "$path:$lineNumber: the repeated scale column\
+                    differs from the scale"
+            }
+            set fields [lreplace $fields 1 1]
+        }
+        if {[llength $fields] != $columnCount} {
+            error "$path:$lineNumber: [llength $fields] columns,\
+                the header has $columnCount"
+        }
+        set column 0
+        foreach field $fields {
+            if {[catch {::saiga::measure::Number $field value} value]} {
+                error "$path:$lineNumber: [lindex $names $column] value\
+                    \"$field\" is not a finite number"
+            }
+            lappend columns($column) $value
+            incr column
+        }
+        lappend lineNumbers $lineNumber
+        incr rows
+    }
+    if {![llength $names]} {
+        error "$path: no header of vector names, the file is empty"
+    }
+    if {$rows < 2} {
+        error "$path: $rows data rows, at least 2 are needed"
+    }
+
+    # Check the scale
+    set scale $columns(0)
+    set previous [lindex $scale 0]
+    for {set row 1} {$row < $rows} {incr row} {
+        set current [lindex $scale $row]
+        if {$current <= $previous} {
+            error "$path:[lindex $lineNumbers $row]: scale [lindex $names 0]\
+                does not increase ($current after $previous)"
+        }
+        set previous $current
+    }
+
+    # Key the columns by name
+    set data [dict create]
+    set column 0
+    foreach name $names {
+        dict set data $name $columns($column)
+        incr column
+    }
+    return $data
+}
+
+# Return the scale and values of one vector of data as a two-element list.
+# data comes from read; name is matched without regard to case, as in SPICE.
+proc ::saiga::measure::wave::vector {data name} {
+    set names [dict keys $data]
+    if {![llength $names]} {
+        error "no vector $name, the waveform is empty"
+    }
+    if {[dict exists $data $name]} {
+        set key $name
+    } else {
+        set matches [lsearch -all -inline -exact -nocase $names $name]
+        if {[llength $matches] != 1} {
+            error "no vector $name in the waveform, it has: [join $names {, }]"
+        }
+        set key [lindex $matches 0]
+    }
+    return [list [dict get $data [lindex $names 0]] [dict get $data $key]]
+}
+
+# Average values over n whole periods from t0 by trapezoidal integration.
+# scale and values are equal-length lists; t0 and period use the scale's unit.
+proc ::saiga::measure::wave::average {scale values t0 period n} {
+    lassign [Window $t0 $period $n] start period n
+    set end [expr {$start + $n * $period}]
+    Cover $scale $values $start $end [expr {1e-6 * $period}]
+    return [expr {[Integral $scale $values $start $end] / ($n * $period)}]
+}
+
+# Check window arguments and return them as numbers.
+proc ::saiga::measure::wave::Window {t0 period n} {
+    set start [::saiga::measure::Number $t0 "window start"]
+    set period [::saiga::measure::Number $period period]
+    if {$period <= 0} {
+        error "period must be positive, got $period"
+    }
+    if {![string is entier -strict $n] || $n < 1} {
+        error "period count must be a whole number of at least 1, got \"$n\""
+    }
+    return [list $start $period $n]
+}
+
+# Check that a record spans [start, end] within slack. A run that stops
+# short is reported with the time reached, because a bench that died
+# early must never yield a figure.
+proc ::saiga::measure::wave::Cover {scale values start end slack} {
+    set count [llength $scale]
+    if {[llength $values] != $count} {
+        error "scale has $count points but the values have [llength $values]"
+    }
+    if {$count < 2} {
+        error "waveform has $count points, at least 2 are needed"
+    }
+    set first [lindex $scale 0]
+    set last [lindex $scale end]
+    if {$first > $start + $slack} {
+        error "waveform starts at $first s, after the window start $start s"
+    }
+    if {$last < $end - $slack} {
+        error "waveform ends at $last s, the window needs $end s\
+            (truncated run)"
+    }
+}
+
+# Return the index of the first sample after time, or the sample count.
+proc ::saiga::measure::wave::Locate {scale time} {
+    set low 0
+    set high [llength $scale]
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $scale $middle] > $time} {
+            set high $middle
+        } else {
+            set low [expr {$middle + 1}]
+        }
+    }
+    return $low
+}
+
+# Interpolate at time, which lies between samples index - 1 and index.
+# Times just outside the record take the end value.
+proc ::saiga::measure::wave::At {scale values index time} {
+    if {$index <= 0} {
+        return [lindex $values 0]
+    }
+    if {$index >= [llength $scale]} {
+        return [lindex $values end]
+    }
+    set timeBefore [lindex $scale $index-1]
+    set timeAfter [lindex $scale $index]
+    set before [lindex $values $index-1]
+    set after [lindex $values $index]
+    return [expr {$before + ($after - $before)
+        * ($time - $timeBefore) / ($timeAfter - $timeBefore)}]
+}
+
+# Integrate the linear interpolant of values from start to end.
+proc ::saiga::measure::wave::Integral {scale values start end} {
+    set count [llength $scale]
+    set index [Locate $scale $start]
+    set previousTime $start
+    set previousValue [At $scale $values $index $start]
+    set area 0.0
+
+    # Sum whole segments
+    while {$index < $count && [lindex $scale $index] < $end} {
+        set time [lindex $scale $index]
+        set value [lindex $values $index]
+        set area [expr {$area
+            + ($time - $previousTime) * ($value + $previousValue) / 2.0}]
+        set previousTime $time
+        set previousValue $value
+        incr index
+    }
+
+    # Add the part segment up to end
+    set value [At $scale $values $index $end]
+    return [expr {$area
+        + ($end - $previousTime) * ($value + $previousValue) / 2.0}]
+}
