@@ -2,6 +2,9 @@ saiga-chop bias start-up after a supply ramp
 
 .param start_level=0
 
+* gear integration, because trapezoidal steps ring in the currents of the supply-coupled capacitors
+.option method=gear
+
 * supply ramp of 10 us from 1 us, or flat for the forced-start point
 vdd vdd 0 pwl(0 {start_level*vdd} 1u {start_level*vdd} 11u {vdd})
 vsense_bias vdd bias_supply 0

@@ -19,15 +19,16 @@ lassign [saiga::measure::wave::vector $data amp_ua] time amplifier
 
 # A current that ends outside its band has never settled. Report it as
 # 1000 us so that the row fails with a figure rather than a void run.
-if {[catch {
-    saiga::measure::settle::time $time $band $rampEnd \
-        bias $bias $reference(reference_bias_ua) \
-        amplifier $amplifier $reference(reference_amp_ua)
-} settle]} {
-    if {![string match "never settled*" $settle]} {
-        error $settle
+set signals [list bias $bias $reference(reference_bias_ua) \
+    amplifier $amplifier $reference(reference_amp_ua)]
+if {[catch {saiga::measure::settle::times $time $band $rampEnd {*}$signals} times]} {
+    if {![string match "never settled*" $times]} {
+        error $times
     }
-    puts "startup: $settle"
-    set settle 1e-3
+    puts "startup: $times"
+    set times [dict create never 1e-3]
 }
-puts [saiga::measure::figure settle_us [expr {1e6 * $settle}]]
+dict for {name value} $times {
+    puts [saiga::measure::figure settle_${name}_us [expr {1e6 * $value}]]
+}
+puts [saiga::measure::figure settle_us [expr {1e6 * [::tcl::mathfunc::max {*}[dict values $times]]}]]

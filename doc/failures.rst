@@ -60,3 +60,38 @@ moved before the end rising to ``vm``, because the ``vm`` switch needs its
 gate 0.6 V higher to turn on. The sense node took a 22.7 mV spike at every
 edge at tt. The ``vss`` switches were lengthened to 0.45 um, which brought
 the spike to about 1.4 mV at tt, 5.9 mV at ss_cold and 4.6 mV at ff_hot.
+
+Sense nodes released before the bias settled
+--------------------------------------------
+
+In the first joined run, ``ready`` rose about 1 us after the beta loop
+reached 80% of its current, which on a 10 us ramp came before the ramp's end.
+The bias currents were still moving with the supply, so the pair's common
+source fell by 35 mV after the reset had let go, and the floating sense nodes
+followed it through the pair's gate capacitance. The sense-node common mode
+was 27.5 mV off ``vcmi`` at tt and 14.9 mV off at ff_hot, 10 us after the
+ramp. The ready delay's charging source was cut from W/L 2/1 to 0.42/2, so
+``ready`` now rises 2.6 us (tt) to 4.3 us (ss_cold) after the ramp's end, and
+the error is below 0.8 mV at every corner. A slow supply ramp can still
+assert ``ready`` before the supply is up, which is listed in signoff/pending
+with the reset qualification.
+
+Supply current ringing in the start-up bench
+--------------------------------------------
+
+At ss_cold the startup bench first reported a bias that never settled. The
+bias cell's supply current alternated by 1.4 uA between consecutive time
+steps to the end of the run, while its average equalled the forced-start
+reference. This is trapezoidal ringing in the currents of the MIM capacitors
+that tie internal start-up nodes to ``vdd``. The bench now integrates with
+the Gear method, and the bias settles 6.4 us after the ramp at ss_cold.
+
+LVT stack cascodes out of saturation at ff_hot
+----------------------------------------------
+
+With ``vbpc`` at 0.45 V (tt), the PMOS cascode on the ``outp`` side kept only
+9 mV of Vds - Vdsat at ff_hot during the clock edges, because the LVT
+device's gate drive falls to about 0.3 V there. The ``vbpc`` resistor was
+lengthened from 370 um to 420 um, which raises ``vbpc`` to 0.51 V at tt. The
+least stack margin is now 64 mV at ss_cold and 74 mV at ff_hot, and the input
+pair keeps at least 95 mV at every corner.

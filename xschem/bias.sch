@@ -163,11 +163,11 @@ C {lab_pin.sym} 410 1110 0 0 {name=l66 lab=vbpcas}
 C {lab_pin.sym} 450 1140 0 1 {name=l67 lab=vbpc}
 C {lab_pin.sym} 450 1110 0 1 {name=l68 lab=vdd}
 T {unit PMOS cascode} 370 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 760 1110 0 0 {name=R5 W=1.41 L=370 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 760 1110 0 0 {name=R5 W=1.41 L=420 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 760 1080 0 1 {name=l69 lab=vbpc}
 C {lab_pin.sym} 760 1140 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 740 1110 0 0 {name=l71 lab=vss}
-T {0.45 V at I_U} 700 1170 0 0 0.2 0.2 {}
+T {0.51 V at I_U, clears the LVT cascodes at ff_hot} 700 1170 0 0 0.2 0.2 {}
 T {Start-up} 40 1320 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1430 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -264,7 +264,7 @@ C {lab_pin.sym} 1070 1750 0 0 {name=l112 lab=vbn}
 C {lab_pin.sym} 1110 1780 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 1110 1750 0 1 {name=l114 lab=vss}
 T {half unit sink} 1030 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 1750 0 0 {name=M24 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1420 1750 0 0 {name=M24 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 1440 1720 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1400 1750 0 0 {name=l116 lab=vbp}
 C {lab_pin.sym} 1440 1780 0 1 {name=l117 lab=starve}
 C {lab_pin.sym} 1440 1750 0 1 {name=l118 lab=vdd}
-T {about I_U/4 into C3} 1360 1810 0 0 0.2 0.2 {}
+T {about I_U/40 into C3} 1360 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 1750 0 0 {name=M25 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -294,7 +294,7 @@ T {fast reset} 2020 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2410 1750 0 0 {name=C3 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2410 1720 0 1 {name=l127 lab=delay}
 C {lab_pin.sym} 2410 1780 0 1 {name=l128 lab=vss}
-T {about 1 us with M24} 2350 1810 0 0 0.2 0.2 {}
+T {several us with M24, so the bias settles before release} 2350 1810 0 0 0.2 0.2 {}
 T {Schmitt trigger and output} 40 1960 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2070 0 0 {name=M27 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
