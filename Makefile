@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim test tcltest signoff pending clean
+.PHONY: all netlists sim late-vm test tcltest signoff pending clean
 
 all: netlists
 
@@ -22,6 +22,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 sim: netlists
 	signoff sim signoff/channel.toml channel --corner tt
+
+# late excitation after the sense-node reset, an open case kept outside CI
+late-vm: netlists
+	signoff sim signoff/channel.toml late_vm --corner ss_cold
 
 tcltest:
 	tclsh tests/all.tcl

@@ -37,22 +37,41 @@ iprobe 0 cmi dc 0 ac 0
 
 .control
 * voltage injection, then current injection, combined after Tian
-ac dec 40 10k 1g
+ac dec 40 10 1g
 let return_v = v(cms)
 let return_i = i(vprobe)
 set voltage_plot = $curplot
 alter vprobe acmag=0
 alter iprobe acmag=1
-ac dec 40 10k 1g
+ac dec 40 10 1g
 let tv = -{$voltage_plot}.return_v/(1+{$voltage_plot}.return_v)
 let ti = i(vprobe)/(1-i(vprobe))
 let loop = (tv*ti-1)/(2+tv+ti)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
-meas ac dc_loop_gain find loop_db at=10k
+meas ac dc_loop_gain find loop_db at=10
+meas ac phase_dc find loop_phase at=10
+
+* a latched loop may have no crossover; its defaults then fail the row
+let crossover = 0
+let phase_at_crossover = 0
+let phase_peak = 0
 meas ac crossover when loop_db=0 fall=1
 meas ac phase_at_crossover find loop_phase when loop_db=0 fall=1
-let pm_deg = 180+phase_at_crossover
+meas ac phase_peak max loop_phase from=10 to=crossover
+
+* Wrap the crossover phase into one turn of lag. A loop that is positive
+* at 10 Hz, or whose phase climbs by more than a single zero can give, is
+* not judged by its margin and reads -1.
+let lag = phase_at_crossover
+let lag = lag - 360*(lag gt 0)
+let pm_deg = 180 + lag
+let rises = phase_peak gt 90
+let positive = abs(phase_dc) gt 90
+let unjudged = (crossover eq 0) + rises + positive
+if unjudged gt 0
+  let pm_deg = -1
+end
 let ugf_mhz = crossover/1e6
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"

@@ -75,6 +75,8 @@ let sense_cm = 0.5*(v(inp)+v(inn))-v(vcmi)
 meas tran sense_cm_error find sense_cm at=21u
 let sense_cm_mv = 1000*sense_cm_error
 echo "sense_cm_mv = $&sense_cm_mv"
+* a bias that never starts never asserts ready, and reads -1
+let ready_time = -1e-6
 meas tran ready_time when v(ready)=0.9 rise=1
 let ready_us = 1e6*ready_time
 echo "ready_us = $&ready_us"

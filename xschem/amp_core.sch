@@ -55,7 +55,7 @@ C {lab_pin.sym} 420 370 0 1 {name=l13 lab=ts}
 C {lab_pin.sym} 380 400 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 420 430 0 1 {name=l15 lab=dp2}
 C {lab_pin.sym} 420 400 0 1 {name=l16 lab=ts}
-T {matched to XMP1} 460 380 0 0 0.2 0.2 {}
+T {matched to MP1} 460 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MC1 W=160 L=0.35 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -187,7 +187,7 @@ C {lab_pin.sym} 1220 570 0 1 {name=l74 lab=eta}
 C {lab_pin.sym} 1180 600 0 0 {name=l75 lab=cmi}
 C {lab_pin.sym} 1220 630 0 1 {name=l76 lab=ed1}
 C {lab_pin.sym} 1220 600 0 1 {name=l77 lab=eta}
-T {LVT senses a 0.45 V common mode at ss_cold} 1260 580 0 0 0.2 0.2 {}
+T {LVT senses the output common mode at ss_cold} 1260 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=ME4 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -196,7 +196,7 @@ C {lab_pin.sym} 1620 570 0 1 {name=l78 lab=etb}
 C {lab_pin.sym} 1580 600 0 0 {name=l79 lab=vocm}
 C {lab_pin.sym} 1620 630 0 1 {name=l80 lab=vcmfb}
 C {lab_pin.sym} 1620 600 0 1 {name=l81 lab=etb}
-T {matched to XME3} 1660 580 0 0 0.2 0.2 {}
+T {matched to ME3} 1660 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=ME5 W=16 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -205,7 +205,7 @@ C {lab_pin.sym} 1220 770 0 1 {name=l82 lab=ed1}
 C {lab_pin.sym} 1180 800 0 0 {name=l83 lab=ed1}
 C {lab_pin.sym} 1220 830 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 1220 800 0 1 {name=l85 lab=vss}
-T {dummy load, matches XME6} 1260 780 0 0 0.2 0.2 {}
+T {dummy load, matches ME6} 1260 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=ME6 W=16 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
