@@ -95,3 +95,25 @@ device's gate drive falls to about 0.3 V there. The ``vbpc`` resistor was
 lengthened from 370 um to 420 um, which raises ``vbpc`` to 0.51 V at tt. The
 least stack margin is now 64 mV at ss_cold and 74 mV at ff_hot, and the input
 pair keeps at least 95 mV at every corner.
+
+Input pair out of saturation at ss and 85 C (open)
+--------------------------------------------------
+
+A first look at the crossings, outside CI, ran the benches at ff and 85 C
+with a 1.7 V supply, where every row held (least stack margin 76 mV, gain
+24.33 dB), and at ss with the temperature moved to 85 C
+(``signoff sim signoff/channel.toml headroom --corner ss_cold --at
+temp=85``). There the input pair loses its saturation margin (-16 mV) and
+the amplifier's gain falls to 19.96 dB. The cause is ``vbpc``: it is a bias
+current through res_high_po, so it rises with temperature, while the pair's
+common source falls with the pair's threshold. At ss both effects push the
+pair's drain up against its source.
+
+One fix was tried in a scratch copy: ``vbpc`` made inside amp_core by a
+replica of the pair (gate at ``vcmi``) and of the LVT cascode at their own
+current densities, less a resistor drop. It held ss at 85 C (89 mV) but cut
+the pair's margin to 20 mV at ss_cold and the cascode's to 30 mV at ff_hot,
+because the sense nodes' DC level at ss_cold sits about 75 mV below
+``vcmi`` in simulation, where the pseudo-resistors meet the simulator's
+junction gmin. The design keeps the resistor-made ``vbpc`` for now, and the
+case stays in signoff/pending with the crossing runs.

@@ -31,7 +31,7 @@ so no figure is from an extracted layout. Noise is an estimate from .noise.
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Channel gain, +-2 fF (channel) | 22 to 28 dB | 25.12 dB | 25.10 dB | 24.32 dB |
-| Channel gain, +-5 fF (fullscale) | 22 to 28 dB | 25.10 dB | not run | not run |
+| Channel gain, +-5 fF (fullscale) | 22 to 28 dB | 25.10 dB | 25.03 dB (1) | 24.30 dB (1) |
 | Chopped input noise (noise) | 25 nV/rtHz | 8.39 | 7.54 | 9.04 |
 | Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 16.6 uV | 22.3 uV | 22.7 uV |
 | Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 9.62 MHz | 8.54 MHz | 11.16 MHz |
@@ -40,6 +40,10 @@ so no figure is from an extracted layout. Noise is an estimate from .noise.
 | Supply current (channel) | 300 uA at tt | 259.7 uA | 188.2 uA | 334.5 uA |
 | Least stack Vds - Vdsat (headroom, project row) | 50 mV | 82.6 mV | 64.0 mV | 74.1 mV |
 | Sense-node common mode after start-up (startup, project row) | 5 mV | -0.72 mV | -0.80 mV | -0.68 mV |
+
+(1) The full-scale row is bound at tt only. These two figures come from
+`signoff sim signoff/channel.toml fullscale --corner ss_cold` (and
+`--corner ff_hot`).
 
 The corners are tt at 1.8 V and 27 C, ss_cold at 1.7 V and -40 C with high
 resistors and capacitors, and ff_hot at 1.9 V and 85 C with low ones. The
