@@ -132,12 +132,12 @@ C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RL1 W=1.41 L=60 mult=1 model=
 C {lab_pin.sym} 800 570 0 1 {name=l49 lab=outp}
 C {lab_pin.sym} 800 630 0 1 {name=l50 lab=cms}
 C {lab_pin.sym} 780 600 0 0 {name=l51 lab=vss}
-T {R_L 13.5k, width of R_B for gain tracking} 860 580 0 0 0.2 0.2 {}
+T {R_L 14.1 kohm, width of R_B for gain tracking} 860 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=RL2 W=1.41 L=60 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 800 770 0 1 {name=l52 lab=outn}
 C {lab_pin.sym} 800 830 0 1 {name=l53 lab=cms}
 C {lab_pin.sym} 780 800 0 0 {name=l54 lab=vss}
-T {R_L 13.5k} 860 780 0 0 0.2 0.2 {}
+T {R_L 14.1 kohm} 860 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=ME1 W=16 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
