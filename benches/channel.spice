@@ -39,7 +39,9 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.dmp) v(xdut.dmn) v(aoutp) v(aoutn) v(outp) v(outn) i(vdd)
 
-* run each polarity twice, presetting the LPF with the first pass's result
+* Run each polarity twice. The LPF input resistor loads the amplifier, so a
+* pass whose preset is wrong reads low by about 5%. The second pass, preset
+* with the first pass's result, reads within a few tenths of a percent.
 foreach sign 1 -1
   let bridge = $sign*2e-15
   alterparam dcap = $&bridge

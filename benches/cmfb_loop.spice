@@ -52,7 +52,7 @@ let loop_phase = 180/pi*cph(loop)
 meas ac dc_loop_gain find loop_db at=10
 meas ac phase_dc find loop_phase at=10
 
-* a latched loop may have no crossover; its defaults then fail the row
+* defaults for a latched loop, which has no crossover
 let crossover = 0
 let phase_at_crossover = 0
 let phase_peak = 0

@@ -1,4 +1,4 @@
-# noise bench figures
+# Noise bench figures
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root scripts]

@@ -1,15 +1,12 @@
-# gain and offset from a +dC and -dC pair of records
-#
-# usage: tclsh benches/pair.tcl PREFIX VIN START OFFSET_FIGURE
-# Reads PREFIX_1.txt and PREFIX_-1.txt from the run folder. Vector vd or vo is
-# the channel output; va (amplifier output) and idd (supply current) are used
-# where the record has them.
+# Gain and offset from a +dC and -dC pair
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root scripts]
 package require saiga::measure 1.0
 cd $env(SIGNOFF_DIR)
 
+# Read PREFIX_1.txt and PREFIX_-1.txt, named by the first argument. The
+# channel output is vd or vo; va and idd are used where a record has them.
 lassign $argv prefix vin start offset_figure
 set period 1e-6
 set edge 0.501e-6

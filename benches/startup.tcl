@@ -1,4 +1,4 @@
-# startup bench figures
+# Startup bench figures
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root scripts]
