@@ -23,7 +23,7 @@ CMFB loop close to its non-dominant pole
 With the CMFB error amplifier's pair undegenerated, the common-mode loop
 crossed at 8.3 MHz with 57 degrees of margin at tt, because the CMFB mirror
 node (two 4 um diode units feeding four sink units a side) sits near
-10 MHz. A 20 kohm res_high_po now joins the sources of the two CMFB input
+10 MHz. A 19 kohm res_high_po now joins the sources of the two CMFB input
 devices, each fed by its own tail, which lowers the pair's transconductance
 about threefold. The crossover moved to about 4 MHz and the margin rose above
 70 degrees at tt.
