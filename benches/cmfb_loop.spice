@@ -1,35 +1,13 @@
 saiga-chop common-mode feedback loop
 
-* supply and references
-vdd vdd 0 {vdd}
-vvcmi vcmi_src 0 0.15
-rvcmi vcmi_src vcmi 10k
-
-* static clock, demodulator passing straight
-vclk clk_src 0 {vdd}
-rclk clk_src clk 200
-vclkb clkb_src 0 0
-rclkb clkb_src clkb 200
+.include benches/core_loads.spice
 
 * sense nodes held at the input common mode
 vsense_p inp 0 0.15
 vsense_n inn 0 0.15
 
-xbias vdd 0 vbp vbpcas vbpc vbnc vbn ready bias
+* CMFB sense and input apart, for the probe
 xamp vdd 0 inp inn vcmi aoutp aoutn cms cmi vbp vbpcas vbpc vbnc vbn ready amp_core
-xdemod vdd 0 clk clkb aoutp aoutn dmp dmn chop_demod
-xlpf dmp dmn outp outn 0 lpf
-
-* loads and wire estimates as in the channel
-cload_ap aoutp 0 1p
-cload_an aoutn 0 1p
-cload_op outp 0 1p
-cload_on outn 0 1p
-cw_aoutp aoutp 0 25f
-cw_aoutn aoutn 0 25f
-cw_dmp dmp 0 10f
-cw_dmn dmn 0 10f
-cw_cms cms 0 10f
 
 * loop-gain probe between the sense midpoint and the CMFB input
 vprobe cmi cms dc 0 ac 1
@@ -39,7 +17,6 @@ iprobe 0 cmi dc 0 ac 0
 * voltage injection, then current injection, combined after Tian
 ac dec 40 10 1g
 let return_v = v(cms)
-let return_i = i(vprobe)
 set voltage_plot = $curplot
 alter vprobe acmag=0
 alter iprobe acmag=1

@@ -1,0 +1,28 @@
+* Channel drive and loads
+
+* supply and references through their source impedances
+vdd vdd 0 {vdd}
+vvcmi vcmi_src 0 0.15
+rvcmi vcmi_src vcmi 10k
+vvm vm_src 0 0.6
+rvm vm_src vm 50
+
+* chopping clock pair, 200 ohm, 2 ns edges
+vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk clk_src clk 200
+vclkb clkb_src 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
+rclkb clkb_src clkb 200
+
+* sensor half-bridge and dummy
+cbridge_a exc_a inp {100f+dcap}
+cbridge_b exc_b inp {100f-dcap}
+cpar inp 0 300f
+cdummy inn 0 500f
+
+xdut vdd 0 clk clkb vm vcmi exc_a exc_b inp inn aoutp aoutn outp outn channel
+
+* output loads
+cload_ap aoutp 0 1p
+cload_an aoutn 0 1p
+cload_op outp 0 1p
+cload_on outn 0 1p
