@@ -2,15 +2,20 @@
 
 CELLS := chop_mod amp_core chop_demod lpf bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := $(wildcard layout/*.tcl)
+LAYOUTS := $(DRAWN:layout/%.tcl=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim late-vm test tcltest signoff pending clean
+.PHONY: all netlists layouts sim crossings test tcltest signoff pending clean
 
-all: netlists
+all: netlists layouts
 
 netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
 
 # xschem needs a settings folder even under an empty HOME
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -20,17 +25,23 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	    -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# each layout script draws its cell and writes build/layout/CELL.gds
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null
+	@test -s $@ || { echo "magic wrote no layout for $*"; exit 1; }
+
 sim: netlists
 	signoff sim signoff/channel.toml channel --corner tt
 
-# late excitation after the sense-node reset, an open case kept outside CI
-late-vm: netlists
-	signoff sim signoff/channel.toml late_vm --corner ss_cold
+# each block's shortest bench once at the crossings of the ranges, outside CI
+crossings: netlists layouts
+	tclsh scripts/crossings.tcl
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layouts
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

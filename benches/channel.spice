@@ -7,7 +7,7 @@ saiga-chop channel gain and supply current
 .include benches/channel_drive.spice
 
 * LPF preset, differential part set per pass
-.ic v(outp)={0.45+pdiff/2} v(outn)={0.45-pdiff/2}
+.ic v(outp)={0.55+pdiff/2} v(outn)={0.55-pdiff/2}
 
 .control
 set wr_singlescale

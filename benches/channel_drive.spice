@@ -13,13 +13,17 @@ rclk clk_src clk 200
 vclkb clkb_src 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
 rclkb clkb_src clkb 200
 
+* reset input, released
+vrst rst_src 0 0
+rrst rst_src rst 1k
+
 * sensor half-bridge and dummy
 cbridge_a exc_a inp {100f+dcap}
 cbridge_b exc_b inp {100f-dcap}
 cpar inp 0 300f
 cdummy inn 0 500f
 
-xdut vdd 0 clk clkb vm vcmi exc_a exc_b inp inn aoutp aoutn outp outn channel
+xdut vdd 0 clk clkb vm vcmi rst exc_a exc_b inp inn aoutp aoutn outp outn channel
 
 * output loads
 cload_ap aoutp 0 1p

@@ -11,7 +11,11 @@ rclk clk_src clk 200
 vclkb clkb_src 0 0
 rclkb clkb_src clkb 200
 
-xbias vdd 0 vbp vbpcas vbpc vbnc vbn ready bias
+* reset input, released
+vrst rst_src 0 0
+rrst rst_src rst 1k
+
+xbias vdd 0 vbp vbpcas vbnc vbn ready bias
 xdemod vdd 0 clk clkb aoutp aoutn dmp dmn chop_demod
 xlpf dmp dmn outp outn 0 lpf
 

@@ -6,7 +6,7 @@ saiga-chop stack headroom, schematic device probes
 
 .include benches/channel_drive.spice
 
-.ic v(outp)=0.45 v(outn)=0.45
+.ic v(outp)=0.55 v(outn)=0.55
 
 .control
 * device probes name schematic devices, so this bench runs on the schematic only

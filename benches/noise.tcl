@@ -11,11 +11,13 @@ set blocks {
     pair      {xamp.xmp}
     tail      {xamp.xmt}
     cascodes  {xamp.xmc xamp.xmn}
-    sinks     {xamp.xms xamp.xmf}
+    sinks     {xamp.xms xamp.xmf xamp.xrf}
     loads     {xamp.xrl}
     cmfb      {xamp.xme xamp.xrdeg xamp.xmo xamp.xro}
-    sense     {xamp.xmb xamp.xmr xamp.xmi}
+    replica   {xamp.xmrt xamp.xmrp xamp.xmrc xamp.xrsd xamp.xmls xamp.xmln}
+    sense     {xamp.xmb xamp.xmr xamp.xmi xamp.xma}
     bias      {xbias.}
+    mod       {xmod.}
     demod     {xdemod.}
     lpf       {xlpf.}
 }
@@ -24,6 +26,8 @@ set blocks {
 proc block_of {name} {
     if {[regexp {^onoise\.m\.(.+)\.msky130_fd_pr__[a-z0-9_]+$} $name -> path]} {
     } elseif {[regexp {^onoise_r\.(.+)\.(rbody|rhead)$} $name -> path]} {
+    } elseif {$name eq "onoise_rvm"} {
+        return vm
     } else {
         return ""
     }
@@ -53,29 +57,36 @@ proc block_densities {data row} {
     dict map {block value} $power {expr {sqrt($value)}}
 }
 
-# read the core gain and bandwidth echoed by the deck
-foreach name {core_gain_db bandwidth_hz} {
-    set scalar($name) [saiga::measure::logged run.log $name]
-}
-
-# fold each block's input-referred density over the odd harmonics
-puts "reading noise_gain.txt and noise_core.txt"
-lassign [saiga::measure::wave::vector [saiga::measure::wave::read noise_gain.txt] gain] frequency gain
-set core [saiga::measure::wave::read noise_core.txt]
-lassign [saiga::measure::wave::vector $core onoise_spectrum] coreFrequency total
-if {$frequency ne $coreFrequency || [llength $frequency] != 7} {
-    error "noise_gain.txt and noise_core.txt must both hold 1 to 7 MHz in 1 MHz steps"
-}
-foreach k $harmonics {
-    set row [expr {$k - 1}]
-    set g [lindex $gain $row]
-    dict set folded total $k [saiga::measure::noise::refer [lindex $total $row] $g]
-    dict for {block density} [block_densities $core $row] {
-        dict set folded $block $k [saiga::measure::noise::refer $density $g]
+# fold each block's input-referred density over the odd harmonics, in
+# each clock phase, and average the two phases' powers
+foreach phase {1 2} {
+    foreach name {core_gain_db bandwidth_hz} {
+        set scalar($name) [saiga::measure::logged run.log ${name}_$phase]
     }
+    puts "reading noise_gain_$phase.txt and noise_core_$phase.txt"
+    lassign [saiga::measure::wave::vector [saiga::measure::wave::read noise_gain_$phase.txt] gain] frequency gain
+    set core [saiga::measure::wave::read noise_core_$phase.txt]
+    lassign [saiga::measure::wave::vector $core onoise_spectrum] coreFrequency total
+    if {$frequency ne $coreFrequency || [llength $frequency] != 7} {
+        error "noise_gain_$phase.txt and noise_core_$phase.txt must both hold 1 to 7 MHz in 1 MHz steps"
+    }
+    set folded [dict create]
+    foreach k $harmonics {
+        set row [expr {$k - 1}]
+        set g [lindex $gain $row]
+        dict set folded total $k [saiga::measure::noise::refer [lindex $total $row] $g]
+        dict for {block density} [block_densities $core $row] {
+            dict set folded $block $k [saiga::measure::noise::refer $density $g]
+        }
+    }
+    dict for {block densities} $folded {
+        set value [saiga::measure::noise::fold $densities]
+        set power($block) [expr {([info exists power($block)] ? $power($block) : 0.0) + $value ** 2 / 2}]
+    }
+    puts [saiga::measure::figure density_phase${phase}_nv [expr {1e9 * [saiga::measure::noise::fold [dict get $folded total]]}]]
 }
-dict for {block densities} $folded {
-    set share($block) [saiga::measure::noise::fold $densities]
+foreach block [array names power] {
+    set share($block) [expr {sqrt($power($block))}]
 }
 
 # refer the filter resistors through the channel gain

@@ -1,34 +1,44 @@
-saiga-chop residual input offset
+saiga-chop residual input offset, gain under mismatch
 
 .include netlist/channel.spice
 
-.param dcap=2f
+.param dcap=2f pdiff=0
 
 .include benches/channel_drive.spice
 
-* LPF preset to zero
-.ic v(outp)=0.45 v(outn)=0.45
+* LPF preset, differential part set per pass
+.ic v(outp)={0.55+pdiff/2} v(outn)={0.55-pdiff/2}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.dmp) v(xdut.dmn)
 
-* run +2 fF, then -2 fF on the same draw: alter only, no reset
-tran 1n 6.6u 0 5n
-let draw = @m.xdut.xamp.xmp1.msky130_fd_pr__pfet_01v8[delvto]
-set plus_plot = $curplot
-let vd = v(xdut.dmp)-v(xdut.dmn)
-wrdata offset_1.txt vd
-alter cbridge_a = 98f
-alter cbridge_b = 102f
-tran 1n 6.6u 0 5n
-let draw = @m.xdut.xamp.xmp1.msky130_fd_pr__pfet_01v8[delvto]
-let vd = v(xdut.dmp)-v(xdut.dmn)
-wrdata offset_-1.txt vd
+* Run each polarity twice on one mismatch draw, as the channel bench does,
+* so that gain and offset come from the same settled transients.
+foreach sign 1 -1
+  let bridge = $sign*2e-15
+  alterparam dcap = $&bridge
+  alterparam pdiff = 0
+  reset
+  tran 1n 6.6u 0 5n
+  let vd = v(xdut.dmp)-v(xdut.dmn)
+  meas tran first avg vd from=2.5u to=6.5u
+  alterparam pdiff = $&first
+  reset
+  tran 1n 6.6u 0 5n
+  let draw = @m.xdut.xamp.xmp1.msky130_fd_pr__pfet_01v8[delvto]
+  if $sign eq 1
+    set draw_plus = "$&draw"
+  else
+    set draw_minus = "$&draw"
+  end
+  let vd = v(xdut.dmp)-v(xdut.dmn)
+  wrdata offset_{$sign}.txt vd
+end
 
-* check that both transients saw one mismatch draw
-let draw_change_uv = 1e6*(draw - {$plus_plot}.draw)
+* check that both polarities saw one mismatch draw (schematic probe)
+let draw_change_uv = 1e6*($draw_minus - $draw_plus)
 echo "draw_change_uv = $&draw_change_uv"
 .endc
 

@@ -18,6 +18,10 @@ rclk clk_src clk 200
 vclkb clkb_src 0 0
 rclkb clkb_src clkb 200
 
+* reset input, released
+vrst rst_src 0 0
+rrst rst_src rst 1k
+
 * sensor capacitances, bridge ends held at ground
 cbridge_a inp 0 100f
 cbridge_b inp 0 100f
@@ -26,8 +30,8 @@ cdummy inn 0 500f
 cw_inp inp 0 8f
 cw_inn inn 0 8f
 
-xbias bias_supply 0 vbp vbpcas vbpc vbnc vbn ready bias
-xamp amp_supply 0 inp inn vcmi aoutp aoutn cms cms vbp vbpcas vbpc vbnc vbn ready amp_core
+xbias bias_supply 0 vbp vbpcas vbnc vbn ready bias
+xamp amp_supply 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn ready amp_core
 xdemod vdd 0 clk clkb aoutp aoutn dmp dmn chop_demod
 xlpf dmp dmn outp outn 0 lpf
 
@@ -43,13 +47,12 @@ cw_dmn dmn 0 10f
 cw_cms cms 0 10f
 cw_vbp vbp 0 30f
 cw_vbpcas vbpcas 0 30f
-cw_vbpc vbpc 0 30f
 cw_vbnc vbnc 0 30f
 cw_vbn vbn 0 30f
 cw_ready ready 0 10f
 
 * started state of the bias loop, used only by the forced-start point
-.nodeset v(vbp)=0.66 v(vbn)=0.68
+.nodeset v(vbp)={vdd-1.15} v(vbn)=0.7
 
 .control
 set wr_singlescale

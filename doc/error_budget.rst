@@ -128,3 +128,16 @@ Channel     60 + 3 x 21 uV       1.4 uV with no mismatch (channel,
 The offset row gives 22.3 uV at ss_cold and 22.7 uV at ff_hot against the
 150 uV limit. The split by cell has not been measured, because no bench yet
 runs the channel with mismatch in one cell at a time.
+
+amp_core DC output offset
+-------------------------
+
+The amplifier is DC coupled from the sense nodes, so its input offset times
+its gain of about 20 splits the two outputs, and the CMFB error moves both.
+In 8 samples at tt of an operating-point run, the outputs split by up to
+55 mV and their common mode sat 1 to 35 mV above its reference, with a
+sigma near 14 mV. Each output therefore moves by up to about 45 mV, which the
+stack closes against with nominal margins of 64 to 88 mV (headroom bench,
+full-scale signal). The figures in the tables above are from the first
+channel and have not been brought to the repaired design yet; the README's
+results table holds the present ones.

@@ -96,24 +96,94 @@ lengthened from 370 um to 420 um, which raises ``vbpc`` to 0.51 V at tt. The
 least stack margin is now 64 mV at ss_cold and 74 mV at ff_hot, and the input
 pair keeps at least 95 mV at every corner.
 
-Input pair out of saturation at ss and 85 C (open)
---------------------------------------------------
+Input pair out of saturation at ss and 85 C
+-------------------------------------------
 
-A first look at the crossings, outside CI, ran the benches at ff and 85 C
-with a 1.7 V supply, where every row held (least stack margin 76 mV, gain
-24.33 dB), and at ss with the temperature moved to 85 C
-(``signoff sim signoff/channel.toml headroom --corner ss_cold --at
-temp=85``). There the input pair loses its saturation margin (-16 mV) and
-the amplifier's gain falls to 19.96 dB. The cause is ``vbpc``: it is a bias
-current through res_high_po, so it rises with temperature, while the pair's
-common source falls with the pair's threshold. At ss both effects push the
-pair's drain up against its source.
+With ``vbpc`` made as a bias current through res_high_po, the input pair lost
+its saturation at ss and 85 C (-16 mV, 19.96 dB of amplifier gain). A first
+replica attempt failed at ss_cold because the sense nodes' DC level was then
+set by gmin. Once the sense-node bias was defined, ``vbpc`` came from a
+replica of one pair finger and one cascode finger, and the pair's margin is
+now 65 to 113 mV at the four corners.
 
-One fix was tried in a scratch copy: ``vbpc`` made inside amp_core by a
-replica of the pair (gate at ``vcmi``) and of the LVT cascode at their own
-current densities, less a resistor drop. It held ss at 85 C (89 mV) but cut
-the pair's margin to 20 mV at ss_cold and the cascode's to 30 mV at ff_hot,
-because the sense nodes' DC level at ss_cold sits about 75 mV below
-``vcmi`` in simulation, where the pseudo-resistors meet the simulator's
-junction gmin. The design keeps the resistor-made ``vbpc`` for now, and the
-case stays in signoff/pending with the crossing runs.
+Weak-inversion bias network far below its target resistance
+-----------------------------------------------------------
+
+The first sense-node bias network set the gate of a W/L 0.42/16 device with a
+replica of W/L 0.5/0.5 fingers. Short and long devices differ in threshold,
+so the network measured 30 to 115 Mohm instead of about 1 Gohm, with the
+wrong temperature trend. The replica is now 150 fingers of the bias device
+itself, which gives 1.26 Gohm at ss_cold and 0.55 Gohm at ff_hot. A 20 um
+long device also failed its operating point at ss, so the devices are 16 um.
+
+Series bias devices that add noise
+----------------------------------
+
+Three bias devices in series reached the DC target with fewer replica units,
+but the gate capacitance of each inner node grounds it at 1 MHz, so the sense
+node saw only the first device. The network's noise share was 2.2 nV/rtHz
+against 1.5. One device a side brings it to 0.61 to 1.14 nV/rtHz.
+
+Bias-network gate precharged from a current
+-------------------------------------------
+
+The replica gate ``vgb`` carries about 9 pF and a few nA, so it settles in
+hundreds of microseconds. A first precharge fed one bias unit into it during
+the reset. That current flowed through the replica into ``vcmi``, which rose
+70 mV behind its 10 kohm source, and the gate's step at the release coupled
+into the sense nodes, which sat 13 to 23 mV off ``vcmi`` 10 us after the ramp.
+``vgb`` is now switched to ``vocm``, which lies within 30 mV of its settled
+level, and the error is 1.9 to 2.5 mV.
+
+Operating point lost in the bias network
+----------------------------------------
+
+With nodes held at nanoamperes, ngspice's Newton iteration failed in some
+mismatch samples and fell back to a transient operating point that had not
+settled, which left the bias network's gate at ``vcmi``. A 1e13 ohm shunt on
+every node, set in signoff/channel.toml, lets the operating point converge.
+
+CMFB slow path with a resonance
+-------------------------------
+
+All of the fixed sink current was first moved under the CMFB through a
+res_high_po and the sink gates' capacitance. That raised the loop's DC gain
+to 65 dB but gave a sharp peak near 400 kHz with a phase step beyond -180
+degrees, and the margin bench refused it. Half of the fixed sink now stays on
+``vbn``, and the loop has 64 to 67 degrees at the four corners.
+
+Stack margin under mismatch (open)
+----------------------------------
+
+Attempt 1, on the repaired stack: over 30 samples with the full-scale signal,
+3 samples at ff_hot (least 37.8 mV, the NMOS and LVT cascodes) and 3 at
+ss_cold (least 48.4 mV, the input pair) fall below 50 mV
+(``signoff sim signoff/channel.toml headroom --corner C``). The output
+common-mode error and the pair's offset times the gain are the excursions
+that remain.
+
+Demodulator guard rings closer than the contact spacing
+-------------------------------------------------------
+
+At the pitch that lines the NMOS devices up with the wider PMOS rings above
+them, neighbouring NMOS guard rings of chop_demod were 30 nm apart and their
+contacts 60 nm apart, below the 0.17 um rule. The script drops the ring
+contacts on one side of each gap and fills the gap with tap and local
+interconnect, so the rings merge.
+
+Injection below the simulator's charge tolerance
+------------------------------------------------
+
+The demodulator injects about 1 fC per edge, below ngspice's default chgtol
+of 10 fC, so the step control ignored it and the injection figure moved by
+up to 50% between runs. The demod_injection bench sets gear integration,
+reltol 1e-5, chgtol 1e-19 and a 2 ns step, which reads within 0.2% of a run
+with tolerances ten times tighter.
+
+Kit contact generators in micron units
+--------------------------------------
+
+The kit's ``sky130::subconn_draw`` and ``sky130::mcon_draw`` read the box in
+internal units. After ``units microns`` they refused the box as too narrow
+and drew nothing, so the chop_mod script switches to internal units around
+those two calls.

@@ -23,6 +23,9 @@ T {inn} -95 24 0 0 0.2 0.2 {}
 L 4 -100 50 -120 50 {}
 B 5 -122.5 47.5 -117.5 52.5 {name=vcmi dir=in}
 T {vcmi} -95 44 0 0 0.2 0.2 {}
+L 4 -100 70 -120 70 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=rst dir=in}
+T {rst} -95 64 0 0 0.2 0.2 {}
 L 4 100 50 120 50 {}
 B 5 117.5 47.5 122.5 52.5 {name=outp dir=out}
 T {outp} 95 44 0 1 0.2 0.2 {}
@@ -35,15 +38,12 @@ T {cms} 95 84 0 1 0.2 0.2 {}
 L 4 100 110 120 110 {}
 B 5 117.5 107.5 122.5 112.5 {name=cmi dir=inout}
 T {cmi} 95 104 0 1 0.2 0.2 {}
-L 4 -100 70 -120 70 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=vbp dir=in}
-T {vbp} -95 64 0 0 0.2 0.2 {}
 L 4 -100 90 -120 90 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=vbpcas dir=in}
-T {vbpcas} -95 84 0 0 0.2 0.2 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=vbp dir=in}
+T {vbp} -95 84 0 0 0.2 0.2 {}
 L 4 -100 110 -120 110 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=vbpc dir=in}
-T {vbpc} -95 104 0 0 0.2 0.2 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=vbpcas dir=in}
+T {vbpcas} -95 104 0 0 0.2 0.2 {}
 L 4 -100 130 -120 130 {}
 B 5 -122.5 127.5 -117.5 132.5 {name=vbnc dir=in}
 T {vbnc} -95 124 0 0 0.2 0.2 {}

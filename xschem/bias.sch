@@ -9,7 +9,6 @@ C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -270 0 0 {name=p2 lab=vss}
 C {opin.sym} -200 -240 0 0 {name=p3 lab=vbp}
 C {opin.sym} -200 -210 0 0 {name=p4 lab=vbpcas}
-C {opin.sym} -200 -180 0 0 {name=p5 lab=vbpc}
 C {opin.sym} -200 -150 0 0 {name=p6 lab=vbnc}
 C {opin.sym} -200 -120 0 0 {name=p7 lab=vbn}
 C {opin.sym} -200 -90 0 0 {name=p8 lab=ready}
@@ -144,30 +143,6 @@ C {lab_pin.sym} 1400 790 0 0 {name=l58 lab=vbn}
 C {lab_pin.sym} 1440 820 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1440 790 0 1 {name=l60 lab=vss}
 T {unit NMOS sink} 1360 850 0 0 0.2 0.2 {}
-T {Stack cascode gate (vbpc)} 40 1000 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1110 0 0 {name=M13 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 1080 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 80 1110 0 0 {name=l62 lab=vbp}
-C {lab_pin.sym} 120 1140 0 1 {name=l63 lab=source_vbpc}
-C {lab_pin.sym} 120 1110 0 1 {name=l64 lab=vdd}
-T {unit PMOS source} 40 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 430 1110 0 0 {name=M14 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 450 1080 0 1 {name=l65 lab=source_vbpc}
-C {lab_pin.sym} 410 1110 0 0 {name=l66 lab=vbpcas}
-C {lab_pin.sym} 450 1140 0 1 {name=l67 lab=vbpc}
-C {lab_pin.sym} 450 1110 0 1 {name=l68 lab=vdd}
-T {unit PMOS cascode} 370 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 760 1110 0 0 {name=R5 W=1.41 L=420 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 760 1080 0 1 {name=l69 lab=vbpc}
-C {lab_pin.sym} 760 1140 0 1 {name=l70 lab=vss}
-C {lab_pin.sym} 740 1110 0 0 {name=l71 lab=vss}
-T {0.51 V at I_U, clears the LVT cascodes at ff_hot} 700 1170 0 0 0.2 0.2 {}
 T {Start-up} 40 1320 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1430 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

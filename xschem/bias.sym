@@ -15,7 +15,6 @@ L 4 -140 -60 -120 -60 {}
 L 4 -140 100 -120 100 {}
 L 4 120 -60 140 -60 {}
 L 4 120 -30 140 -30 {}
-L 4 120 0 140 0 {}
 L 4 120 30 140 30 {}
 L 4 120 60 140 60 {}
 L 4 120 100 140 100 {}
@@ -23,7 +22,6 @@ B 5 -142.5 -62.5 -137.5 -57.5 {name=vdd dir=inout}
 B 5 -142.5 97.5 -137.5 102.5 {name=vss dir=inout}
 B 5 137.5 -62.5 142.5 -57.5 {name=vbp dir=out}
 B 5 137.5 -32.5 142.5 -27.5 {name=vbpcas dir=out}
-B 5 137.5 -2.5 142.5 2.5 {name=vbpc dir=out}
 B 5 137.5 27.5 142.5 32.5 {name=vbnc dir=out}
 B 5 137.5 57.5 142.5 62.5 {name=vbn dir=out}
 B 5 137.5 97.5 142.5 102.5 {name=ready dir=out}
@@ -31,7 +29,6 @@ T {vdd} -115 -68 0 0 0.2 0.2 {}
 T {vss} -115 92 0 0 0.2 0.2 {}
 T {vbp} 115 -68 0 1 0.2 0.2 {}
 T {vbpcas} 115 -38 0 1 0.2 0.2 {}
-T {vbpc} 115 -8 0 1 0.2 0.2 {}
 T {vbnc} 115 22 0 1 0.2 0.2 {}
 T {vbn} 115 52 0 1 0.2 0.2 {}
 T {ready} 115 92 0 1 0.2 0.2 {}

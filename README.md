@@ -24,40 +24,60 @@ vcmi (10 kohm) --------------------------------^   ^        (1 pF each)         
 
 ## Results
 
-Every figure below is from the schematics with estimated wire loads, made by
-`signoff run signoff/channel.toml` at the corner named. No cell is drawn yet,
-so no figure is from an extracted layout. Noise is an estimate from .noise.
+The figures below come from the schematics with estimated wire loads, except
+chop_mod and chop_demod, which are drawn and simulated from their extraction.
+amp_core is not drawn yet, so no noise or bandwidth figure is from an
+extracted core. Each nominal figure was made by
+`signoff sim signoff/channel.toml channel amp_ac cmfb_loop startup noise sense_recovery headroom --corner C --samples 0`,
+and each mismatch figure (30 samples) by
+`signoff sim signoff/channel.toml offset headroom --corner C`. Noise is an
+estimate from .noise.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Channel gain, +-2 fF (channel) | 22 to 28 dB | 25.12 dB | 25.10 dB | 24.32 dB |
-| Channel gain, +-5 fF (fullscale) | 22 to 28 dB | 25.10 dB | 25.03 dB (1) | 24.30 dB (1) |
-| Chopped input noise (noise) | 25 nV/rtHz | 8.39 | 7.54 | 9.04 |
-| Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 16.6 uV | 22.3 uV | 22.7 uV |
-| Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 9.62 MHz | 8.54 MHz | 11.16 MHz |
-| CMFB phase margin (cmfb_loop) | 55 deg | 84.3 deg | 82.8 deg | 85.7 deg |
-| Bias settled after a 10 us ramp (startup) | 10 us | 4.57 us | 6.35 us | 2.36 us |
-| Supply current (channel) | 300 uA at tt | 259.7 uA | 188.2 uA | 334.5 uA |
-| Least stack Vds - Vdsat (headroom, project row) | 50 mV | 82.6 mV | 64.0 mV | 74.1 mV |
-| Sense-node common mode after start-up (startup, project row) | 5 mV | -0.72 mV | -0.80 mV | -0.68 mV |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| Channel gain, +-2 fF (channel) | 22 to 28 dB | 25.90 dB | 25.65 dB | 25.62 dB | 25.64 dB |
+| Channel gain over 30 samples (offset) | 22 to 28 dB | 25.08 to 26.46 | 24.71 to 26.48 | 25.00 to 26.08 | 25.06 to 26.14 |
+| Channel gain, +-5 fF (fullscale) | 22 to 28 dB, tt | 25.88 dB | | | |
+| Chopped input noise (noise) | 25 nV/rtHz | 8.89 | 7.95 | 9.37 | 9.33 |
+| Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 14.6 uV | 21.2 uV | 15.2 uV | 18.1 uV |
+| Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 9.95 MHz | 9.15 MHz | 10.91 MHz | 11.06 MHz |
+| CMFB phase margin (cmfb_loop) | 55 deg | 65.3 deg | 66.0 deg | 64.3 deg | 65.5 deg |
+| Bias settled after a 10 us ramp (startup) | 10 us | 4.40 us | 6.17 us | 2.18 us | 3.99 us |
+| Supply current (channel) | 300 uA at tt | 269.0 uA | 194.0 uA | 347.1 uA | 354.3 uA |
+| Input capacitance a side (amp_ac, project row) | 450 to 550 fF | 473 fF | 504 fF | 467 fF | 463 fF |
+| Least stack Vds - Vdsat, full-scale signal (headroom, project row) | 50 mV | 88.4 mV | 64.3 mV | 82.8 mV | 86.6 mV |
+| Least stack margin over 30 samples (headroom, project row) | 50 mV | 72.7 mV | 48.4 mV (1) | 37.8 mV (1) | 67.6 mV |
+| Sense-node common mode 10 us after the ramp (startup, project row) | 5 mV | -2.08 mV | -2.01 mV | -2.34 mV | -2.45 mV |
+| Sense-node operating point minus vcmi (sense_recovery, project row) | 10 mV | -0.23 mV | -0.34 mV | -0.47 mV | -0.65 mV |
+| Recovery of a step up / down to 1 mV (sense_recovery, project row) | 10 ms | 3.25 / 1.88 ms | 5.20 / 2.68 ms | 2.36 / 1.49 ms | 3.30 / 2.12 ms |
+| Bias network's noise share (noise, project row) | 1.5 nV/rtHz | 0.89 | 0.61 | 1.14 | 0.97 |
 
-(1) The full-scale row is bound at tt only. These two figures come from
-`signoff sim signoff/channel.toml fullscale --corner ss_cold` (and
-`--corner ff_hot`).
+(1) Not met: 3 of 30 samples fall below 50 mV. The row stands in
+[signoff/pending](signoff/pending).
 
 The corners are tt at 1.8 V and 27 C, ss_cold at 1.7 V and -40 C with high
-resistors and capacitors, and ff_hot at 1.9 V and 85 C with low ones. The
-supply current is bound at tt only. The rows that compare the real-number
-model with the transistors are not built yet and stand in
-[signoff/pending](signoff/pending), together with the layouts, one planted
-fault and the runs that this stage has not made.
+resistors and capacitors, ff_hot at 1.9 V and 85 C with low ones, and ss_hot
+at 1.7 V and 85 C with low ones. The supply current and the full-scale gain
+are bound at tt only. At ss_cold, `signoff sim signoff/channel.toml
+power_order --corner ss_cold` brings `vm`, the clock pair and `vcmi` up last
+in turn, and each order reads 25.67 dB 20 us after the reset's release,
+within 0.002 dB of all sources together. The crossings of the ranges are in
+[doc/crossings.rst](doc/crossings.rst). The model rows, the amp_core layout
+and the other open items stand in [signoff/pending](signoff/pending).
+
+The drawn cells have their own sign-off configurations:
+
+| Cell | Row | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| chop_mod (signoff/chop_mod.toml) | bridge-end settling to 1%, 20 ns | 1.72 ns | 2.13 ns | 1.70 ns | 2.44 ns |
+| chop_demod (signoff/chop_demod.toml) | injection at the filter output, abs(mean) + 3 sigma, 630 uV | 6.3 uV | 5.9 uV | 6.6 uV | 6.2 uV |
 
 ## Getting started
 
 You need the sign-off command `signoff`, which this project uses as its
 sign-off and does not contain. Only a run that ends in `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item is on the pending
-list. The other tools (ngspice, xschem, tclsh with tcllib, make) and the
+list. The other tools (ngspice, xschem, Magic, tclsh with tcllib, make) and the
 SKY130 PDK under `$PDK_ROOT` must be on the machine. On a fresh machine,
 this installs what is missing, builds the netlists, runs the tests and the
 sign-off, and prints the open items:
@@ -80,9 +100,11 @@ make test
 |---|---|
 | `xschem/` | The five leaf cells and their symbols: chop_mod, amp_core, chop_demod, lpf, bias |
 | `netlist/` | `channel.spice`, the hand-written channel with estimated wire loads |
+| `layout/` | Magic Tcl scripts that draw chop_mod and chop_demod |
+| `crossings/` | The configuration that `make crossings` runs outside CI |
 | `benches/` | ngspice decks, one per bench, and their Tcl post scripts |
 | `scripts/measure/` | The Tcl measurement package (averages, demodulation, gain and offset, settling, noise fold) |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations (the channel and each drawn cell), the locked limits and the pending list |
 | `tests/` | tcltest cases of the measurement package, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | The error budget, the design review table and the design failure notes |
 
@@ -94,17 +116,21 @@ make test
 | clk, clkb | input | 1 MHz chopping clock and its complement, 0 to vdd |
 | vm | input | 0.6 V bridge excitation |
 | vcmi | input | 0.15 V input common mode |
+| rst | input | high holds both sense nodes at vcmi |
 | exc_a, exc_b | output | bridge ends, driven between vss and vm |
 | inp | input | sense node |
 | inn | input | dummy node, 500 fF |
 | aoutp, aoutn | output | chopped amplifier outputs, 1 pF load each |
 | outp, outn | output | channel output, 1 pF load each |
 
-For dC > 0, `outp - outn` is positive. The sense nodes are held at `vcmi`
-until the bias cell asserts `ready`, about 2.6 us after the supply ramp ends
-at tt. Note that the release does not yet wait for `vm` or the clocks, so
-`vm` and both clocks must be running before `ready` rises (see `make late-vm`
-and signoff/pending).
+For dC > 0, `outp - outn` is positive.
+
+In normal operation the system raises `rst` with the supply and holds it
+until `vdd`, `vcmi`, `vm` and both clock phases are valid. While `rst` is
+high, or until the bias cell asserts `ready` (about 2.3 us after the supply
+ramp ends at tt), both sense nodes are held at `vcmi`. After the release the
+sense nodes are held by a bias network of about 1 Gohm, which also brings
+them back within a few milliseconds when a source arrives late anyway.
 
 ## Further reading
 
