@@ -6,7 +6,7 @@ saiga-chop amplifier bandwidth and input capacitance
 vsense_p inp 0 dc 0.15 ac 0.5
 vsense_n inn 0 dc 0.15 ac -0.5
 
-xamp vdd 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn ready amp_core
+xamp vdd 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 
 .control
 ac dec 40 10k 1g

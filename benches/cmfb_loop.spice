@@ -7,7 +7,7 @@ vsense_p inp 0 0.15
 vsense_n inn 0 0.15
 
 * CMFB sense and input apart, for the probe
-xamp vdd 0 inp inn vcmi rst aoutp aoutn cms cmi vbp vbpcas vbnc vbn ready amp_core
+xamp vdd 0 inp inn vcmi rst aoutp aoutn cms cmi vbp vbpcas vbnc vbn vgb ready amp_core
 
 * loop-gain probe between the sense midpoint and the CMFB input
 vprobe cmi cms dc 0 ac 1

@@ -2,7 +2,7 @@ saiga-chop chopped input-referred noise, estimate from .noise
 
 .include benches/core_loads.spice
 
-xamp vdd 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn ready amp_core
+xamp vdd 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 
 * bridge excitation through the modulator, clock static, stimulus on vm
 vvm vm_src 0 dc 0.6 ac 1

@@ -2,7 +2,7 @@ saiga-chop sense-node bias and its recovery
 
 .include benches/core_loads.spice
 
-xamp vdd 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn ready amp_core
+xamp vdd 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 
 * bridge excitation with the clock static, so exc_a follows vm
 vvm vm_src 0 pwl(0 0 1m 0 1.0001m 0.6 12m 0.6 12.0001m 0)

@@ -30,8 +30,8 @@ cdummy inn 0 500f
 cw_inp inp 0 8f
 cw_inn inn 0 8f
 
-xbias bias_supply 0 vbp vbpcas vbnc vbn ready bias
-xamp amp_supply 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn ready amp_core
+xbias bias_supply 0 vcmi vbp vbpcas vbnc vbn vgb ready bias
+xamp amp_supply 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 xdemod vdd 0 clk clkb aoutp aoutn dmp dmn chop_demod
 xlpf dmp dmn outp outn 0 lpf
 

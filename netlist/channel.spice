@@ -6,14 +6,14 @@
 xmod clk clkb vm exc_a exc_b vss chop_mod
 
 * amplifier, CMFB sense tied to its input here
-xamp vdd vss inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn ready amp_core
+xamp vdd vss inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 
 * demodulator and filter
 xdemod vdd vss clk clkb aoutp aoutn dmp dmn chop_demod
 xlpf dmp dmn outp outn vss lpf
 
 * bias
-xbias vdd vss vbp vbpcas vbnc vbn ready bias
+xbias vdd vss vcmi vbp vbpcas vbnc vbn vgb ready bias
 
 * estimated wire loads of the cells still schematic
 cw_inp inp vss 8f
@@ -25,6 +25,7 @@ cw_vbp vbp vss 30f
 cw_vbpcas vbpcas vss 30f
 cw_vbnc vbnc vss 30f
 cw_vbn vbn vss 30f
+cw_vgb vgb vss 10f
 cw_ready ready vss 10f
 
 .ends

@@ -19,7 +19,8 @@ C {ipin.sym} -200 -40 0 0 {name=p11 lab=vbp}
 C {ipin.sym} -200 -10 0 0 {name=p12 lab=vbpcas}
 C {ipin.sym} -200 20 0 0 {name=p13 lab=vbnc}
 C {ipin.sym} -200 50 0 0 {name=p14 lab=vbn}
-C {ipin.sym} -200 80 0 0 {name=p15 lab=ready}
+C {ipin.sym} -200 80 0 0 {name=p15 lab=vgb}
+C {ipin.sym} -200 110 0 0 {name=p16 lab=ready}
 T {Tail and input pair} 40 40 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 150 0 0 {name=MT1 L=1 W=320 nf=40 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -335,7 +336,7 @@ C {lab_pin.sym} 1070 1750 0 0 {name=l140 lab=vbpc}
 C {lab_pin.sym} 1110 1780 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1110 1750 0 1 {name=l142 lab=dpr}
 T {replica cascode at its density} 1030 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1420 1750 0 0 {name=RSD W=1.41 L=135 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1420 1750 0 0 {name=RSD W=1.41 L=150 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1420 1780 0 1 {name=l143 lab=xls}
 C {lab_pin.sym} 1420 1720 0 1 {name=l144 lab=tsr}
 C {lab_pin.sym} 1400 1750 0 0 {name=l145 lab=vss}
@@ -367,240 +368,122 @@ C {lab_pin.sym} 2390 1750 0 0 {name=l155 lab=vbn}
 C {lab_pin.sym} 2430 1780 0 1 {name=l156 lab=vss}
 C {lab_pin.sym} 2430 1750 0 1 {name=l157 lab=vss}
 T {unit sink} 2350 1810 0 0 0.2 0.2 {}
-T {Sense-node bias, replica current} 40 1960 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2070 0 0 {name=MBR L=16 W=63 nf=150 mult=1 model=nfet_01v8 spiceprefix=X
+T {Sense-node bias devices, gate from the bias cell} 40 1960 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2070 0 0 {name=MBK L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 2040 0 1 {name=l158 lab=vgb}
-C {lab_pin.sym} 80 2070 0 0 {name=l159 lab=vgb}
-C {lab_pin.sym} 120 2100 0 1 {name=l160 lab=vcmi}
+C {lab_pin.sym} 80 2070 0 0 {name=l159 lab=hold}
+C {lab_pin.sym} 120 2100 0 1 {name=l160 lab=vocm}
 C {lab_pin.sym} 120 2070 0 1 {name=l161 lab=vss}
-T {150 units of the bias device, weak inversion} 40 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 430 2070 0 0 {name=MBI1 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {vocm sits within 30 mV of vgb, so vgb starts near its level} 40 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 430 2070 0 0 {name=MBP L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 450 2040 0 1 {name=l162 lab=vdd}
-C {lab_pin.sym} 410 2070 0 0 {name=l163 lab=vbp}
-C {lab_pin.sym} 450 2100 0 1 {name=l164 lab=bi1}
-C {lab_pin.sym} 450 2070 0 1 {name=l165 lab=vdd}
-T {stack of 12 sets a few nA} 370 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 2070 0 0 {name=MBI2 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 450 2040 0 1 {name=l162 lab=inp}
+C {lab_pin.sym} 410 2070 0 0 {name=l163 lab=vgb}
+C {lab_pin.sym} 450 2100 0 1 {name=l164 lab=vcmi}
+C {lab_pin.sym} 450 2070 0 1 {name=l165 lab=vss}
+T {1.3 Gohm at ss_cold, 0.55 at ff_hot} 370 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 2070 0 0 {name=MBN L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 780 2040 0 1 {name=l166 lab=bi1}
-C {lab_pin.sym} 740 2070 0 0 {name=l167 lab=vbp}
-C {lab_pin.sym} 780 2100 0 1 {name=l168 lab=bi2}
-C {lab_pin.sym} 780 2070 0 1 {name=l169 lab=vdd}
-T {stack} 700 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1090 2070 0 0 {name=MBI3 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 780 2040 0 1 {name=l166 lab=inn}
+C {lab_pin.sym} 740 2070 0 0 {name=l167 lab=vgb}
+C {lab_pin.sym} 780 2100 0 1 {name=l168 lab=vcmi}
+C {lab_pin.sym} 780 2070 0 1 {name=l169 lab=vss}
+T {1.3 Gohm at ss_cold, 0.55 at ff_hot} 700 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1090 2070 0 0 {name=MBC L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1110 2040 0 1 {name=l170 lab=bi2}
-C {lab_pin.sym} 1070 2070 0 0 {name=l171 lab=vbp}
-C {lab_pin.sym} 1110 2100 0 1 {name=l172 lab=bi3}
-C {lab_pin.sym} 1110 2070 0 1 {name=l173 lab=vdd}
-T {stack} 1030 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 2070 0 0 {name=MBI4 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1110 2040 0 1 {name=l170 lab=vcmr}
+C {lab_pin.sym} 1070 2070 0 0 {name=l171 lab=vgb}
+C {lab_pin.sym} 1110 2100 0 1 {name=l172 lab=vcmi}
+C {lab_pin.sym} 1110 2070 0 1 {name=l173 lab=vss}
+T {same network on the replica node} 1030 2130 0 0 0.2 0.2 {}
+T {Reset, held by rst or until ready} 40 2280 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2390 0 0 {name=MI1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 2040 0 1 {name=l174 lab=bi3}
-C {lab_pin.sym} 1400 2070 0 0 {name=l175 lab=vbp}
-C {lab_pin.sym} 1440 2100 0 1 {name=l176 lab=bi4}
-C {lab_pin.sym} 1440 2070 0 1 {name=l177 lab=vdd}
-T {stack} 1360 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 2070 0 0 {name=MBI5 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 120 2360 0 1 {name=l174 lab=vdd}
+C {lab_pin.sym} 80 2390 0 0 {name=l175 lab=rst}
+C {lab_pin.sym} 120 2420 0 1 {name=l176 lab=rstb}
+C {lab_pin.sym} 120 2390 0 1 {name=l177 lab=vdd}
+T {reset inverter} 40 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 430 2390 0 0 {name=MI2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1770 2040 0 1 {name=l178 lab=bi4}
-C {lab_pin.sym} 1730 2070 0 0 {name=l179 lab=vbp}
-C {lab_pin.sym} 1770 2100 0 1 {name=l180 lab=bi5}
-C {lab_pin.sym} 1770 2070 0 1 {name=l181 lab=vdd}
-T {stack} 1690 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 2070 0 0 {name=MBI6 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 450 2360 0 1 {name=l178 lab=rstb}
+C {lab_pin.sym} 410 2390 0 0 {name=l179 lab=rst}
+C {lab_pin.sym} 450 2420 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 450 2390 0 1 {name=l181 lab=vss}
+T {reset inverter} 370 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 2390 0 0 {name=MA1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2100 2040 0 1 {name=l182 lab=bi5}
-C {lab_pin.sym} 2060 2070 0 0 {name=l183 lab=vbp}
-C {lab_pin.sym} 2100 2100 0 1 {name=l184 lab=bi6}
-C {lab_pin.sym} 2100 2070 0 1 {name=l185 lab=vdd}
-T {stack} 2020 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2410 2070 0 0 {name=MBI7 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 780 2360 0 1 {name=l182 lab=vdd}
+C {lab_pin.sym} 740 2390 0 0 {name=l183 lab=ready}
+C {lab_pin.sym} 780 2420 0 1 {name=l184 lab=hold}
+C {lab_pin.sym} 780 2390 0 1 {name=l185 lab=vdd}
+T {hold unless ready and rst low} 700 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1090 2390 0 0 {name=MA2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2430 2040 0 1 {name=l186 lab=bi6}
-C {lab_pin.sym} 2390 2070 0 0 {name=l187 lab=vbp}
-C {lab_pin.sym} 2430 2100 0 1 {name=l188 lab=bi7}
-C {lab_pin.sym} 2430 2070 0 1 {name=l189 lab=vdd}
-T {stack} 2350 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2740 2070 0 0 {name=MBI8 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1110 2360 0 1 {name=l186 lab=vdd}
+C {lab_pin.sym} 1070 2390 0 0 {name=l187 lab=rstb}
+C {lab_pin.sym} 1110 2420 0 1 {name=l188 lab=hold}
+C {lab_pin.sym} 1110 2390 0 1 {name=l189 lab=vdd}
+T {nand} 1030 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 2390 0 0 {name=MA3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2760 2040 0 1 {name=l190 lab=bi7}
-C {lab_pin.sym} 2720 2070 0 0 {name=l191 lab=vbp}
-C {lab_pin.sym} 2760 2100 0 1 {name=l192 lab=bi8}
-C {lab_pin.sym} 2760 2070 0 1 {name=l193 lab=vdd}
-T {stack} 2680 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3070 2070 0 0 {name=MBI9 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1440 2360 0 1 {name=l190 lab=hold}
+C {lab_pin.sym} 1400 2390 0 0 {name=l191 lab=ready}
+C {lab_pin.sym} 1440 2420 0 1 {name=l192 lab=na}
+C {lab_pin.sym} 1440 2390 0 1 {name=l193 lab=vss}
+T {nand} 1360 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 2390 0 0 {name=MA4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3090 2040 0 1 {name=l194 lab=bi8}
-C {lab_pin.sym} 3050 2070 0 0 {name=l195 lab=vbp}
-C {lab_pin.sym} 3090 2100 0 1 {name=l196 lab=bi9}
-C {lab_pin.sym} 3090 2070 0 1 {name=l197 lab=vdd}
-T {stack} 3010 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 2070 0 0 {name=MBI10 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1770 2360 0 1 {name=l194 lab=na}
+C {lab_pin.sym} 1730 2390 0 0 {name=l195 lab=rstb}
+C {lab_pin.sym} 1770 2420 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 1770 2390 0 1 {name=l197 lab=vss}
+T {nand} 1690 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 2390 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3420 2040 0 1 {name=l198 lab=bi9}
-C {lab_pin.sym} 3380 2070 0 0 {name=l199 lab=vbp}
-C {lab_pin.sym} 3420 2100 0 1 {name=l200 lab=bi10}
-C {lab_pin.sym} 3420 2070 0 1 {name=l201 lab=vdd}
-T {stack} 3340 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3730 2070 0 0 {name=MBI11 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2100 2360 0 1 {name=l198 lab=inp}
+C {lab_pin.sym} 2060 2390 0 0 {name=l199 lab=hold}
+C {lab_pin.sym} 2100 2420 0 1 {name=l200 lab=vcmi}
+C {lab_pin.sym} 2100 2390 0 1 {name=l201 lab=vss}
+T {sense-node reset, minimum size} 2020 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2410 2390 0 0 {name=MR2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3750 2040 0 1 {name=l202 lab=bi10}
-C {lab_pin.sym} 3710 2070 0 0 {name=l203 lab=vbp}
-C {lab_pin.sym} 3750 2100 0 1 {name=l204 lab=bi11}
-C {lab_pin.sym} 3750 2070 0 1 {name=l205 lab=vdd}
-T {stack} 3670 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4060 2070 0 0 {name=MBI12 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2430 2360 0 1 {name=l202 lab=inn}
+C {lab_pin.sym} 2390 2390 0 0 {name=l203 lab=hold}
+C {lab_pin.sym} 2430 2420 0 1 {name=l204 lab=vcmi}
+C {lab_pin.sym} 2430 2390 0 1 {name=l205 lab=vss}
+T {matched reset} 2350 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 2390 0 0 {name=MR3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4080 2040 0 1 {name=l206 lab=bi11}
-C {lab_pin.sym} 4040 2070 0 0 {name=l207 lab=vbp}
-C {lab_pin.sym} 4080 2100 0 1 {name=l208 lab=vgb}
-C {lab_pin.sym} 4080 2070 0 1 {name=l209 lab=vdd}
-T {stack} 4000 2130 0 0 0.2 0.2 {}
-T {Sense-node bias devices} 40 2280 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2390 0 0 {name=MBP L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 2360 0 1 {name=l210 lab=inp}
-C {lab_pin.sym} 80 2390 0 0 {name=l211 lab=vgb}
-C {lab_pin.sym} 120 2420 0 1 {name=l212 lab=vcmi}
-C {lab_pin.sym} 120 2390 0 1 {name=l213 lab=vss}
-T {1.3 Gohm at ss_cold, 0.55 at ff_hot} 40 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 430 2390 0 0 {name=MBN L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 450 2360 0 1 {name=l214 lab=inn}
-C {lab_pin.sym} 410 2390 0 0 {name=l215 lab=vgb}
-C {lab_pin.sym} 450 2420 0 1 {name=l216 lab=vcmi}
-C {lab_pin.sym} 450 2390 0 1 {name=l217 lab=vss}
-T {1.3 Gohm at ss_cold, 0.55 at ff_hot} 370 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 2390 0 0 {name=MBC L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 780 2360 0 1 {name=l218 lab=vcmr}
-C {lab_pin.sym} 740 2390 0 0 {name=l219 lab=vgb}
-C {lab_pin.sym} 780 2420 0 1 {name=l220 lab=vcmi}
-C {lab_pin.sym} 780 2390 0 1 {name=l221 lab=vss}
-T {same network on the replica node} 700 2450 0 0 0.2 0.2 {}
-T {Reset, held by rst or until ready} 40 2600 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2710 0 0 {name=MI1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 2680 0 1 {name=l222 lab=vdd}
-C {lab_pin.sym} 80 2710 0 0 {name=l223 lab=rst}
-C {lab_pin.sym} 120 2740 0 1 {name=l224 lab=rstb}
-C {lab_pin.sym} 120 2710 0 1 {name=l225 lab=vdd}
-T {reset inverter} 40 2770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 430 2710 0 0 {name=MI2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 450 2680 0 1 {name=l226 lab=rstb}
-C {lab_pin.sym} 410 2710 0 0 {name=l227 lab=rst}
-C {lab_pin.sym} 450 2740 0 1 {name=l228 lab=vss}
-C {lab_pin.sym} 450 2710 0 1 {name=l229 lab=vss}
-T {reset inverter} 370 2770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 2710 0 0 {name=MA1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 780 2680 0 1 {name=l230 lab=vdd}
-C {lab_pin.sym} 740 2710 0 0 {name=l231 lab=ready}
-C {lab_pin.sym} 780 2740 0 1 {name=l232 lab=hold}
-C {lab_pin.sym} 780 2710 0 1 {name=l233 lab=vdd}
-T {hold unless ready and rst low} 700 2770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1090 2710 0 0 {name=MA2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1110 2680 0 1 {name=l234 lab=vdd}
-C {lab_pin.sym} 1070 2710 0 0 {name=l235 lab=rstb}
-C {lab_pin.sym} 1110 2740 0 1 {name=l236 lab=hold}
-C {lab_pin.sym} 1110 2710 0 1 {name=l237 lab=vdd}
-T {nand} 1030 2770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 2710 0 0 {name=MA3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 2680 0 1 {name=l238 lab=hold}
-C {lab_pin.sym} 1400 2710 0 0 {name=l239 lab=ready}
-C {lab_pin.sym} 1440 2740 0 1 {name=l240 lab=na}
-C {lab_pin.sym} 1440 2710 0 1 {name=l241 lab=vss}
-T {nand} 1360 2770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 2710 0 0 {name=MA4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1770 2680 0 1 {name=l242 lab=na}
-C {lab_pin.sym} 1730 2710 0 0 {name=l243 lab=rstb}
-C {lab_pin.sym} 1770 2740 0 1 {name=l244 lab=vss}
-C {lab_pin.sym} 1770 2710 0 1 {name=l245 lab=vss}
-T {nand} 1690 2770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 2710 0 0 {name=MBK L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2100 2680 0 1 {name=l246 lab=vgb}
-C {lab_pin.sym} 2060 2710 0 0 {name=l247 lab=hold}
-C {lab_pin.sym} 2100 2740 0 1 {name=l248 lab=vocm}
-C {lab_pin.sym} 2100 2710 0 1 {name=l249 lab=vss}
-T {vocm sits within 30 mV of vgb, so vgb starts near its level} 2020 2770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2410 2710 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2430 2680 0 1 {name=l250 lab=inp}
-C {lab_pin.sym} 2390 2710 0 0 {name=l251 lab=hold}
-C {lab_pin.sym} 2430 2740 0 1 {name=l252 lab=vcmi}
-C {lab_pin.sym} 2430 2710 0 1 {name=l253 lab=vss}
-T {sense-node reset, minimum size} 2350 2770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 2710 0 0 {name=MR2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2760 2680 0 1 {name=l254 lab=inn}
-C {lab_pin.sym} 2720 2710 0 0 {name=l255 lab=hold}
-C {lab_pin.sym} 2760 2740 0 1 {name=l256 lab=vcmi}
-C {lab_pin.sym} 2760 2710 0 1 {name=l257 lab=vss}
-T {matched reset} 2680 2770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3070 2710 0 0 {name=MR3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3090 2680 0 1 {name=l258 lab=vcmr}
-C {lab_pin.sym} 3050 2710 0 0 {name=l259 lab=hold}
-C {lab_pin.sym} 3090 2740 0 1 {name=l260 lab=vcmi}
-C {lab_pin.sym} 3090 2710 0 1 {name=l261 lab=vss}
-T {same junction on the replica node} 3010 2770 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2760 2360 0 1 {name=l206 lab=vcmr}
+C {lab_pin.sym} 2720 2390 0 0 {name=l207 lab=hold}
+C {lab_pin.sym} 2760 2420 0 1 {name=l208 lab=vcmi}
+C {lab_pin.sym} 2760 2390 0 1 {name=l209 lab=vss}
+T {same junction on the replica node} 2680 2450 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 200 {}
+B 4 -100 -10 100 220 {}
 L 4 100 10 120 10 {}
 B 5 117.5 7.5 122.5 12.5 {name=vdd dir=inout}
 T {vdd} 95 4 0 1 0.2 0.2 {}
@@ -51,7 +51,10 @@ L 4 -100 150 -120 150 {}
 B 5 -122.5 147.5 -117.5 152.5 {name=vbn dir=in}
 T {vbn} -95 144 0 0 0.2 0.2 {}
 L 4 -100 170 -120 170 {}
-B 5 -122.5 167.5 -117.5 172.5 {name=ready dir=in}
-T {ready} -95 164 0 0 0.2 0.2 {}
-T {@symname} -40 205 0 0 0.25 0.25 {}
+B 5 -122.5 167.5 -117.5 172.5 {name=vgb dir=in}
+T {vgb} -95 164 0 0 0.2 0.2 {}
+L 4 -100 190 -120 190 {}
+B 5 -122.5 187.5 -117.5 192.5 {name=ready dir=in}
+T {ready} -95 184 0 0 0.2 0.2 {}
+T {@symname} -40 225 0 0 0.25 0.25 {}
 T {@name} -40 -30 0 0 0.25 0.25 {}

@@ -12,6 +12,8 @@ C {opin.sym} -200 -210 0 0 {name=p4 lab=vbpcas}
 C {opin.sym} -200 -150 0 0 {name=p6 lab=vbnc}
 C {opin.sym} -200 -120 0 0 {name=p7 lab=vbn}
 C {opin.sym} -200 -90 0 0 {name=p8 lab=ready}
+C {ipin.sym} -200 -60 0 0 {name=p9 lab=vcmi}
+C {opin.sym} -200 -30 0 0 {name=p10 lab=vgb}
 T {Beta multiplier, PMOS side} 40 40 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 150 0 0 {name=M1 L=0.35 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -60,11 +62,11 @@ C {lab_pin.sym} 1750 180 0 1 {name=l21 lab=partner_source}
 C {lab_pin.sym} 1730 150 0 0 {name=l22 lab=vss}
 T {R_B, 5.25 uA at tt} 1690 210 0 0 0.2 0.2 {}
 T {Beta multiplier, NMOS side (vbn, vbnc)} 40 360 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po.sym} 100 470 0 0 {name=R3 W=1.41 L=199 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 470 0 0 {name=R3 W=1.41 L=175 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 440 0 1 {name=l23 lab=vbnc}
 C {lab_pin.sym} 100 500 0 1 {name=l24 lab=vbn}
 C {lab_pin.sym} 80 470 0 0 {name=l25 lab=vss}
-T {sink Vds = Vdsat + 0.1 V} 40 530 0 0 0.2 0.2 {}
+T {sink Vds = Vdsat + 70 mV} 40 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 430 470 0 0 {name=M5 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -347,3 +349,121 @@ C {lab_pin.sym} 2720 2070 0 0 {name=l160 lab=ready_n}
 C {lab_pin.sym} 2760 2100 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 2760 2070 0 1 {name=l162 lab=vss}
 T {holds ready low} 2680 2130 0 0 0.2 0.2 {}
+T {Sense-node bias gate (vgb)} 40 2350 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2460 0 0 {name=MBI1 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 2430 0 1 {name=l1001 lab=vdd}
+C {lab_pin.sym} 80 2460 0 0 {name=l1002 lab=vbp}
+C {lab_pin.sym} 120 2490 0 1 {name=l1003 lab=bi1}
+C {lab_pin.sym} 120 2460 0 1 {name=l1004 lab=vdd}
+T {stack of 12 sets a few nA} 40 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 430 2460 0 0 {name=MBI2 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 450 2430 0 1 {name=l1005 lab=bi1}
+C {lab_pin.sym} 410 2460 0 0 {name=l1006 lab=vbp}
+C {lab_pin.sym} 450 2490 0 1 {name=l1007 lab=bi2}
+C {lab_pin.sym} 450 2460 0 1 {name=l1008 lab=vdd}
+T {stack} 370 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 2460 0 0 {name=MBI3 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 780 2430 0 1 {name=l1009 lab=bi2}
+C {lab_pin.sym} 740 2460 0 0 {name=l1010 lab=vbp}
+C {lab_pin.sym} 780 2490 0 1 {name=l1011 lab=bi3}
+C {lab_pin.sym} 780 2460 0 1 {name=l1012 lab=vdd}
+T {stack} 700 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1090 2460 0 0 {name=MBI4 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1110 2430 0 1 {name=l1013 lab=bi3}
+C {lab_pin.sym} 1070 2460 0 0 {name=l1014 lab=vbp}
+C {lab_pin.sym} 1110 2490 0 1 {name=l1015 lab=bi4}
+C {lab_pin.sym} 1110 2460 0 1 {name=l1016 lab=vdd}
+T {stack} 1030 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 2460 0 0 {name=MBI5 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1440 2430 0 1 {name=l1017 lab=bi4}
+C {lab_pin.sym} 1400 2460 0 0 {name=l1018 lab=vbp}
+C {lab_pin.sym} 1440 2490 0 1 {name=l1019 lab=bi5}
+C {lab_pin.sym} 1440 2460 0 1 {name=l1020 lab=vdd}
+T {stack} 1360 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 2460 0 0 {name=MBI6 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1770 2430 0 1 {name=l1021 lab=bi5}
+C {lab_pin.sym} 1730 2460 0 0 {name=l1022 lab=vbp}
+C {lab_pin.sym} 1770 2490 0 1 {name=l1023 lab=bi6}
+C {lab_pin.sym} 1770 2460 0 1 {name=l1024 lab=vdd}
+T {stack} 1690 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2760 0 0 {name=MBI7 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 2730 0 1 {name=l1025 lab=bi6}
+C {lab_pin.sym} 80 2760 0 0 {name=l1026 lab=vbp}
+C {lab_pin.sym} 120 2790 0 1 {name=l1027 lab=bi7}
+C {lab_pin.sym} 120 2760 0 1 {name=l1028 lab=vdd}
+T {stack} 40 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 430 2760 0 0 {name=MBI8 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 450 2730 0 1 {name=l1029 lab=bi7}
+C {lab_pin.sym} 410 2760 0 0 {name=l1030 lab=vbp}
+C {lab_pin.sym} 450 2790 0 1 {name=l1031 lab=bi8}
+C {lab_pin.sym} 450 2760 0 1 {name=l1032 lab=vdd}
+T {stack} 370 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 2760 0 0 {name=MBI9 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 780 2730 0 1 {name=l1033 lab=bi8}
+C {lab_pin.sym} 740 2760 0 0 {name=l1034 lab=vbp}
+C {lab_pin.sym} 780 2790 0 1 {name=l1035 lab=bi9}
+C {lab_pin.sym} 780 2760 0 1 {name=l1036 lab=vdd}
+T {stack} 700 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1090 2760 0 0 {name=MBI10 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1110 2730 0 1 {name=l1037 lab=bi9}
+C {lab_pin.sym} 1070 2760 0 0 {name=l1038 lab=vbp}
+C {lab_pin.sym} 1110 2790 0 1 {name=l1039 lab=bi10}
+C {lab_pin.sym} 1110 2760 0 1 {name=l1040 lab=vdd}
+T {stack} 1030 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 2760 0 0 {name=MBI11 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1440 2730 0 1 {name=l1041 lab=bi10}
+C {lab_pin.sym} 1400 2760 0 0 {name=l1042 lab=vbp}
+C {lab_pin.sym} 1440 2790 0 1 {name=l1043 lab=bi11}
+C {lab_pin.sym} 1440 2760 0 1 {name=l1044 lab=vdd}
+T {stack} 1360 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 2760 0 0 {name=MBI12 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1770 2730 0 1 {name=l1045 lab=bi11}
+C {lab_pin.sym} 1730 2760 0 0 {name=l1046 lab=vbp}
+C {lab_pin.sym} 1770 2790 0 1 {name=l1047 lab=vgb}
+C {lab_pin.sym} 1770 2760 0 1 {name=l1048 lab=vdd}
+T {stack} 1690 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3060 0 0 {name=MBR L=16 W=63 nf=150 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 3030 0 1 {name=l1049 lab=vgb}
+C {lab_pin.sym} 80 3060 0 0 {name=l1050 lab=vgb}
+C {lab_pin.sym} 120 3090 0 1 {name=l1051 lab=vcmi}
+C {lab_pin.sym} 120 3060 0 1 {name=l1052 lab=vss}
+T {150 units of the amp_core bias device, weak inversion} 40 3120 0 0 0.2 0.2 {}
