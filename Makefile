@@ -9,7 +9,7 @@ LAYOUTS := $(DRAWN:layout/%.tcl=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layouts sim crossings test tcltest signoff pending clean
+.PHONY: all netlists layouts layout-pictures sim crossings test tcltest signoff pending clean
 
 all: netlists layouts
 
@@ -33,6 +33,10 @@ build/layout/%.gds: layout/%.tcl
 
 sim: netlists
 	signoff sim signoff/channel.toml channel --corner tt
+
+# pictures of the drawn cells, committed under doc/
+layout-pictures: layouts
+	$(PYTHON_EXE) scripts/plots/layout_png.py $(LAYOUTS)
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: netlists layouts

@@ -8,18 +8,59 @@ cd $env(SIGNOFF_DIR)
 set period 1e-6
 set harmonics {1 3 5 7}
 set blocks {
-    pair      {xamp.xmp}
-    tail      {xamp.xmt}
-    cascodes  {xamp.xmc xamp.xmn}
-    sinks     {xamp.xms xamp.xmf xamp.xrf}
-    loads     {xamp.xrl}
-    cmfb      {xamp.xme xamp.xrdeg xamp.xmo xamp.xro}
-    replica   {xamp.xmrt xamp.xmrp xamp.xmrc xamp.xrsd xamp.xmls xamp.xmln}
-    sense     {xamp.xmb xamp.xmr xamp.xmi xamp.xma}
     bias      {xbias.}
     mod       {xmod.}
     demod     {xdemod.}
     lpf       {xlpf.}
+}
+
+# Classify every amp_core device by the nets it touches, because an
+# extracted core renumbers its devices and keeps only the net names.
+set coreNets {
+    sense     {vgb hold rstb na vcmr}
+    replica   {tsr dpr xls rtc lsn}
+    cmfb      {eca ecb eta etb ed1 oc vhi vlo vocm}
+    pair      {inp inn}
+    loads     {cms}
+    cascodes  {outp outn}
+    sinks     {sn1 sn2 vcmfs}
+    tail      {tc ts}
+}
+proc core_block {nets} {
+    foreach {block names} $::coreNets {
+        foreach net $nets {
+            if {$net in $names} {
+                return $block
+            }
+        }
+    }
+    return core
+}
+
+# Map each device of the amp_core subcircuit that this run simulated.
+set coreDevices [dict create]
+set handle [open cells.spice]
+set text [string map {"\n+" " "} [read $handle]]
+close $handle
+set inside 0
+foreach line [split $text \n] {
+    if {[regexp -nocase {^\.subckt\s+amp_core\s} $line]} {
+        set inside 1
+    } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+        set inside 0
+    } elseif {$inside && [regexp -nocase {^(x\S+)\s+(.*)$} $line -> device rest]} {
+        set nets {}
+        foreach word $rest {
+            if {[string match sky130_fd_pr__* $word] || [string match *=* $word]} {
+                break
+            }
+            lappend nets $word
+        }
+        dict set coreDevices [string tolower $device] [core_block $nets]
+    }
+}
+if {![dict size $coreDevices]} {
+    error "no amp_core subcircuit in cells.spice"
 }
 
 # Return the block of a device total, or an empty string for a part.
@@ -30,6 +71,12 @@ proc block_of {name} {
         return vm
     } else {
         return ""
+    }
+    if {[regexp {^xamp\.(x[^.]+)$} $path -> device]} {
+        if {[dict exists $::coreDevices $device]} {
+            return [dict get $::coreDevices $device]
+        }
+        error "amp_core device $device is not in cells.spice"
     }
     foreach {block prefixes} $::blocks {
         foreach prefix $prefixes {

@@ -27,19 +27,9 @@ foreach sign 1 -1
   alterparam pdiff = $&first
   reset
   tran 1n 6.6u 0 5n
-  let draw = @m.xdut.xamp.xmp1.msky130_fd_pr__pfet_01v8[delvto]
-  if $sign eq 1
-    set draw_plus = "$&draw"
-  else
-    set draw_minus = "$&draw"
-  end
   let vd = v(xdut.dmp)-v(xdut.dmn)
   wrdata offset_{$sign}.txt vd
 end
-
-* check that both polarities saw one mismatch draw (schematic probe)
-let draw_change_uv = 1e6*($draw_minus - $draw_plus)
-echo "draw_change_uv = $&draw_change_uv"
 .endc
 
 .end

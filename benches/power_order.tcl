@@ -24,7 +24,17 @@ foreach {number order} {0 together 1 vm 2 clocks 3 vcmi} {
     puts [saiga::measure::figure gain_${order}_db $gain($order)]
 }
 
-# report each late source as its gain change
-foreach order {vm clocks vcmi} {
-    puts [saiga::measure::figure late_${order}_db [expr {$gain($order) - $gain(together)}]]
+# read the reference as the channel bench does
+foreach sign {1 -1} {
+    puts "reading reference_$sign.txt"
+    set data [saiga::measure::wave::read reference_$sign.txt]
+    lassign [saiga::measure::wave::vector $data vd] time values
+    set output($sign) [saiga::measure::wave::average $time $values 2.501e-6 $period 4]
+}
+set reference [dict get [saiga::measure::gain::extract $output(1) $output(-1) $vin] gain_db]
+puts [saiga::measure::figure gain_reference_db $reference]
+
+# report each order as its gain change from the reference
+foreach order {together vm clocks vcmi} {
+    puts [saiga::measure::figure late_${order}_db [expr {$gain($order) - $reference}]]
 }

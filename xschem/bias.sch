@@ -173,7 +173,7 @@ C {lab_pin.sym} 740 1430 0 0 {name=l81 lab=kick_n}
 C {lab_pin.sym} 780 1460 0 1 {name=l82 lab=idle}
 C {lab_pin.sym} 780 1430 0 1 {name=l83 lab=vdd}
 T {matches M16} 700 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1090 1430 0 0 {name=M18 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1090 1430 0 0 {name=M18 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 1110 1400 0 1 {name=l84 lab=idle}
 C {lab_pin.sym} 1070 1430 0 0 {name=l85 lab=vbn}
 C {lab_pin.sym} 1110 1460 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 1110 1430 0 1 {name=l87 lab=vss}
-T {half unit: trips when loop > kick} 1030 1490 0 0 0.2 0.2 {}
+T {one unit, beats the kick mirror at ff and 1.9 V} 1030 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 1430 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1420 1400 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} 1420 1460 0 1 {name=l89 lab=idle}
