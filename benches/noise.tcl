@@ -37,30 +37,67 @@ proc core_block {nets} {
     return core
 }
 
-# Map each device of the amp_core subcircuit that this run simulated.
-set coreDevices [dict create]
+# Map each device of the amp_core subcircuit that this run simulated. An
+# extracted resistor is a chain of strips joined by unnamed nets, so strips
+# that share such a net take the block of the whole chain.
+set devices [dict create]
+set ports {}
 set handle [open cells.spice]
 set text [string map {"\n+" " "} [read $handle]]
 close $handle
 set inside 0
 foreach line [split $text \n] {
-    if {[regexp -nocase {^\.subckt\s+amp_core\s} $line]} {
+    if {[regexp -nocase {^\.subckt\s+amp_core\s+(.*)$} $line -> portList]} {
         set inside 1
+        set ports [string tolower $portList]
     } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
         set inside 0
     } elseif {$inside && [regexp -nocase {^(x\S+)\s+(.*)$} $line -> device rest]} {
         set nets {}
-        foreach word $rest {
+        foreach word [string tolower $rest] {
             if {[string match sky130_fd_pr__* $word] || [string match *=* $word]} {
                 break
             }
             lappend nets $word
         }
-        dict set coreDevices [string tolower $device] [core_block $nets]
+        dict set devices [string tolower $device] [list $nets [string match -nocase *res_high_po* $rest]]
     }
 }
-if {![dict size $coreDevices]} {
+if {![dict size $devices]} {
     error "no amp_core subcircuit in cells.spice"
+}
+set named [concat $ports {*}[dict values $coreNets]]
+set chains [dict create]
+dict for {device entry} $devices {
+    lassign $entry nets resistor
+    if {$resistor} {
+        foreach net $nets {
+            if {$net ni $named} {
+                dict lappend chains $net $device
+            }
+        }
+    }
+}
+set coreDevices [dict create]
+dict for {device entry} $devices {
+    lassign $entry nets resistor
+    set seen [list $device]
+    set pending [list $device]
+    while {[llength $pending]} {
+        set pending [lassign $pending current]
+        foreach net [lindex [dict get $devices $current] 0] {
+            if {$resistor && [dict exists $chains $net]} {
+                foreach other [dict get $chains $net] {
+                    if {$other ni $seen} {
+                        lappend seen $other
+                        lappend pending $other
+                        lappend nets {*}[lindex [dict get $devices $other] 0]
+                    }
+                }
+            }
+        }
+    }
+    dict set coreDevices $device [core_block $nets]
 }
 
 # Return the block of a device total, or an empty string for a part.
@@ -72,7 +109,7 @@ proc block_of {name} {
     } else {
         return ""
     }
-    if {[regexp {^xamp\.(x[^.]+)$} $path -> device]} {
+    if {[regexp {^xamp\.(x[^.]+)} $path -> device]} {
         if {[dict exists $::coreDevices $device]} {
             return [dict get $::coreDevices $device]
         }

@@ -73,8 +73,8 @@ was 27.5 mV off ``vcmi`` at tt and 14.9 mV off at ff_hot, 10 us after the
 ramp. The ready delay's charging source was cut from W/L 2/1 to 0.42/2, so
 ``ready`` now rises 2.6 us (tt) to 4.3 us (ss_cold) after the ramp's end, and
 the error is below 0.8 mV at every corner. A slow supply ramp can still
-assert ``ready`` before the supply is up, which is listed in signoff/pending
-with the reset qualification.
+assert ``ready`` before the supply is up, which the ``rst`` input now covers,
+because the system holds ``rst`` until the supply and every source are valid.
 
 Supply current ringing in the start-up bench
 --------------------------------------------
@@ -187,3 +187,52 @@ The kit's ``sky130::subconn_draw`` and ``sky130::mcon_draw`` read the box in
 internal units. After ``units microns`` they refused the box as too narrow
 and drew nothing, so the chop_mod script switches to internal units around
 those two calls.
+
+amp_core layout: a bias jog across a sink bus
+---------------------------------------------
+
+In the first amp_core layout a metal2 jog from the CMFB loads ME5 and ME6 ran
+at the height of the NMOS cascode row's ``sn1`` and ``lsn`` bus, which
+shorted ``vcmfb`` to both. ME5 and ME6 were moved so that the jog runs through
+free space.
+
+amp_core layout: vias that Magic dropped
+----------------------------------------
+
+Magic dropped via3 cuts smaller than 0.32 um without an error in the GDS
+("no room for contacts"), which left the ``vdd`` and ``vss`` rails open. It
+dropped one more where a resistor head's centre lay off the 5 nm grid. Every
+via3 is now 0.32 um and every via centre is snapped to the grid.
+
+amp_core layout: sources tied only through the substrate
+--------------------------------------------------------
+
+LVS refused the reset logic's NMOS sources, which reached ``vss`` only through
+their p-tap rings and the substrate. The rings are now joined in metal to the
+``vss`` network.
+
+amp_core layout: output trunks shorted to the load heads
+--------------------------------------------------------
+
+The output trunks had vias where they only pass over the ``cms`` heads of the
+load resistors, which shorted ``outp``, ``outn`` and ``cms``. Those crossings
+now have no via.
+
+amp_core layout: small pads and alternating gate contacts
+---------------------------------------------------------
+
+Magic's rules failed on unused gate pads below the metal1 minimum area and on
+a via1 over a 0.23 um strip (via.5a). Every unused pad is lengthened and every
+via1 has its own metal1 pad. With nf above 1 and L below 0.26 um the kit's
+generator alternates the poly contacts, which broke the gate straps of the
+reset NAND, so those devices are drawn as single-finger groups.
+
+amp_core configuration: cells with no layout
+--------------------------------------------
+
+The first amp_core configuration listed bias and lpf with an empty layout, so
+that the amp_ac bench could load the core as the channel does. signoff fails
+any row whose bench holds a listed cell with no layout, so the bandwidth row
+failed although it was met. The configuration now lists amp_core and
+chop_demod only, and includes the schematics of bias and lpf as the bench's
+fixture.

@@ -16,11 +16,8 @@ xlpf dmp dmn outp outn vss lpf
 xbias vdd vss vcmi vbp vbpcas vbnc vbn vgb ready bias
 
 * estimated wire loads of the cells still schematic
-cw_inp inp vss 8f
-cw_inn inn vss 8f
 cw_aoutp aoutp vss 25f
 cw_aoutn aoutn vss 25f
-cw_cms cms vss 10f
 cw_vbp vbp vss 30f
 cw_vbpcas vbpcas vss 30f
 cw_vbnc vbnc vss 30f

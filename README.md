@@ -24,53 +24,61 @@ vcmi (10 kohm) --------------------------------^   ^        (1 pF each)         
 
 ## Results
 
-The figures below come from the schematics with estimated wire loads, except
-chop_mod and chop_demod, which are drawn and simulated from their extraction.
-amp_core is not drawn yet, so no noise or bandwidth figure is from an
-extracted core. Each nominal figure was made by
-`signoff sim signoff/channel.toml channel amp_ac cmfb_loop startup noise sense_recovery headroom --corner C --samples 0`,
-and each mismatch figure (30 samples) by
-`signoff sim signoff/channel.toml offset headroom --corner C`. Noise is an
-estimate from .noise.
+chop_mod, amp_core and chop_demod are drawn, and every channel row below
+simulates their extracted layouts (capacitance only), with estimated wire
+loads left on the nets between cells. bias and lpf are schematics. Each
+nominal figure was made by `signoff sim signoff/channel.toml channel amp_ac
+cmfb_loop startup noise sense_recovery --corner C --samples 0`, and each
+mismatch figure (30 samples) by `signoff sim signoff/channel.toml offset
+--corner C`. The stack margin reads device probes, which only the schematics
+carry, so it comes from `signoff sim signoff/probes.toml headroom --corner C`
+on the schematics. Noise is an estimate from .noise.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| Channel gain, +-2 fF (channel) | 22 to 28 dB | 25.90 dB | 25.65 dB | 25.62 dB | 25.64 dB |
-| Channel gain over 30 samples (offset) | 22 to 28 dB | 25.08 to 26.46 | 24.71 to 26.48 | 25.00 to 26.08 | 25.06 to 26.14 |
-| Channel gain, +-5 fF (fullscale) | 22 to 28 dB, tt | 25.88 dB | | | |
-| Chopped input noise (noise) | 25 nV/rtHz | 8.89 | 7.95 | 9.37 | 9.33 |
-| Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 14.6 uV | 21.2 uV | 15.2 uV | 18.1 uV |
-| Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 9.95 MHz | 9.15 MHz | 10.91 MHz | 11.06 MHz |
-| CMFB phase margin (cmfb_loop) | 55 deg | 65.3 deg | 66.0 deg | 64.3 deg | 65.5 deg |
-| Bias settled after a 10 us ramp (startup) | 10 us | 4.40 us | 6.17 us | 2.18 us | 3.99 us |
-| Supply current (channel) | 300 uA at tt | 269.0 uA | 194.0 uA | 347.1 uA | 354.3 uA |
-| Input capacitance a side (amp_ac, project row) | 450 to 550 fF | 473 fF | 504 fF | 467 fF | 463 fF |
-| Least stack Vds - Vdsat, full-scale signal (headroom, project row) | 50 mV | 88.4 mV | 64.3 mV | 82.8 mV | 86.6 mV |
-| Least stack margin over 30 samples (headroom, project row) | 50 mV | 72.7 mV | 48.4 mV (1) | 37.8 mV (1) | 67.6 mV |
-| Sense-node common mode 10 us after the ramp (startup, project row) | 5 mV | -2.08 mV | -2.01 mV | -2.34 mV | -2.45 mV |
+| Channel gain, +-2 fF (channel) | 22 to 28 dB | 26.09 dB | 26.03 dB | 25.75 dB | 25.86 dB |
+| Channel gain over 30 samples (offset) | 22 to 28 dB | 25.22 to 26.73 | 24.84 to 26.88 | 25.11 to 26.24 | 25.18 to 26.36 |
+| Channel gain, +-5 fF (fullscale) | 22 to 28 dB, tt | 26.07 dB | | | |
+| Chopped input noise (noise) | 25 nV/rtHz | 8.58 | 7.71 | 8.99 | 8.98 |
+| Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 16.9 uV | 19.1 uV | 17.6 uV | 21.3 uV |
+| Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 8.47 MHz | 7.76 MHz | 9.34 MHz | 9.37 MHz |
+| CMFB phase margin (cmfb_loop) | 55 deg | 64.5 deg | 65.2 deg | 60.5 deg | 63.7 deg |
+| Bias settled after a 10 us ramp (startup) | 10 us | 4.57 us | 6.40 us | 2.32 us | 4.15 us |
+| Supply current (channel) | 300 uA at tt | 269.6 uA | 193.8 uA | 349.0 uA | 354.4 uA |
+| Input capacitance a side (amp_ac, project row) | 450 to 550 fF | 523 fF | 544 fF | 525 fF | 513 fF |
+| Least stack margin over 30 samples, schematic (headroom, project row) | 50 mV | 61.1 mV | 55.7 mV | 56.0 mV | 54.4 mV |
+| Sense-node common mode 10 us after the ramp (startup, project row) | 5 mV | -2.98 mV | -3.73 mV | -2.68 mV | -3.20 mV |
 | Sense-node operating point minus vcmi (sense_recovery, project row) | 10 mV | -0.23 mV | -0.34 mV | -0.47 mV | -0.65 mV |
-| Recovery of a step up / down to 1 mV (sense_recovery, project row) | 10 ms | 3.25 / 1.88 ms | 5.20 / 2.68 ms | 2.36 / 1.49 ms | 3.30 / 2.12 ms |
-| Bias network's noise share (noise, project row) | 1.5 nV/rtHz | 0.89 | 0.61 | 1.14 | 0.97 |
-
-(1) Not met: 3 of 30 samples fall below 50 mV. The row stands in
-[signoff/pending](signoff/pending).
+| Recovery of a step up / down to 1 mV (sense_recovery, project row) | 10 ms | 3.33 / 1.95 ms | 5.30 / 2.75 ms | 2.43 / 1.56 ms | 3.38 / 2.19 ms |
+| Bias network's noise share (noise, project row) | 1.5 nV/rtHz | 0.85 | 0.59 | 1.08 | 0.92 |
 
 The corners are tt at 1.8 V and 27 C, ss_cold at 1.7 V and -40 C with high
 resistors and capacitors, ff_hot at 1.9 V and 85 C with low ones, and ss_hot
 at 1.7 V and 85 C with low ones. The supply current and the full-scale gain
 are bound at tt only. At ss_cold, `signoff sim signoff/channel.toml
 power_order --corner ss_cold` brings `vm`, the clock pair and `vcmi` up last
-in turn, and each order reads 25.67 dB 20 us after the reset's release,
-within 0.002 dB of all sources together. The crossings of the ranges are in
-[doc/crossings.rst](doc/crossings.rst). The model rows, the amp_core layout
-and the other open items stand in [signoff/pending](signoff/pending).
+in turn. Read 20 us after the reset's release, every order gives 25.96 dB,
+0.08 dB below the 26.04 dB that the same bench reads as the channel bench
+does. The
+crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst). The
+model rows stand in [signoff/pending](signoff/pending).
 
-The drawn cells have their own sign-off configurations:
+Each drawn cell has its own sign-off configuration, with one row on that
+cell alone:
 
 | Cell | Row | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
 | chop_mod (signoff/chop_mod.toml) | bridge-end settling to 1%, 20 ns | 1.72 ns | 2.13 ns | 1.70 ns | 2.44 ns |
+| amp_core (signoff/amp_core.toml) | bandwidth into the channel's load, 6 MHz | 8.47 MHz | 7.76 MHz | 9.34 MHz | 9.37 MHz |
 | chop_demod (signoff/chop_demod.toml) | injection at the filter output, abs(mean) + 3 sigma, 630 uV | 6.3 uV | 5.9 uV | 6.6 uV | 6.2 uV |
+
+The layouts are drawn by the Magic Tcl scripts in layout/. amp_core is a
+first cut of 23,700 um2 with a sparse floorplan. Its input pair is a
+common-centroid array of 14/0.35 fingers (ABBA, the second row mirrored,
+dummies at both ends), and the extracted wiring on `inp` and `inn` is 35.0
+and 35.3 fF.
+
+![amp_core](doc/amp_core.png)
 
 ## Getting started
 
@@ -101,12 +109,12 @@ make test
 | `xschem/` | The five leaf cells and their symbols: chop_mod, amp_core, chop_demod, lpf, bias |
 | `netlist/` | `channel.spice`, the hand-written channel with estimated wire loads |
 | `layout/` | Magic Tcl scripts that draw chop_mod and chop_demod |
-| `crossings/` | The configuration that `make crossings` runs outside CI |
+| `crossings/` | The configurations that `make crossings` runs outside CI, with the extra corners |
 | `benches/` | ngspice decks, one per bench, and their Tcl post scripts |
 | `scripts/measure/` | The Tcl measurement package (averages, demodulation, gain and offset, settling, noise fold) |
-| `signoff/` | The sign-off configurations (the channel and each drawn cell), the locked limits and the pending list |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list: `channel.toml` holds the specification's rows, `probes.toml` the rows that read schematic device probes, and each drawn cell has its own |
 | `tests/` | tcltest cases of the measurement package, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | The error budget, the design review table and the design failure notes |
+| `doc/` | The error budget, the design review table, the crossing runs, the design failure notes, and pictures of the drawn cells, which `make layout-pictures` generates with scripts/plots/layout_png.py |
 
 ## Channel pins
 
@@ -138,6 +146,7 @@ them back within a few milliseconds when a source arrives late anyway.
   noise and offset by cell, with measured figures.
 - [doc/design_review.rst](doc/design_review.rst) keeps the review findings
   and the run that covers each.
+- [doc/crossings.rst](doc/crossings.rst) records the crossing runs.
 - [doc/failures.rst](doc/failures.rst) notes each design failure met so far.
 - [scripts/measure/README.rst](scripts/measure/README.rst) describes the
   measurement package.
