@@ -32,7 +32,9 @@ cmfb_loop startup noise sense_recovery --corner C --samples 0`, and each
 mismatch figure (30 samples) by `signoff sim signoff/channel.toml offset
 --corner C`. The stack margin reads device probes, which only the schematics
 carry, so it comes from `signoff sim signoff/probes.toml headroom --corner C`
-on the schematics. Noise is an estimate from .noise.
+on the schematics. Noise is an estimate from .noise. Note that signoff's own
+table marks these rows as met on the schematic, because every bench also
+carries bias or lpf, which stay schematic (see signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
