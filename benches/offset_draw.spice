@@ -9,8 +9,9 @@ saiga-chop one mismatch draw across the offset bench's polarities
 .ic v(outp)={0.55+pdiff/2} v(outn)={0.55-pdiff/2}
 
 .control
-* follow the offset bench's alterparam and reset steps, with operating
-* points in place of its transients; device probes name schematic devices
+* follow the channel deck's alterparam and reset steps, which the offset
+* bench runs with mismatch, with operating points in place of its
+* transients; device probes name schematic devices
 foreach sign 1 -1
   let bridge = $sign*2e-15
   alterparam dcap = $&bridge
