@@ -9,9 +9,9 @@ LAYOUTS := $(DRAWN:layout/%.tcl=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layouts layout-pictures sim crossings test tcltest signoff pending clean
+.PHONY: all netlists layouts layout-pictures sim crossings test tcltest signoff pending clean curves characteristics plots model
 
-all: netlists layouts
+all: netlists layouts model
 
 netlists: $(NETLISTS)
 
@@ -31,12 +31,33 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null
 	@test -s $@ || { echo "magic wrote no layout for $*"; exit 1; }
 
+# the channel model's self-checking bench, compiled by Icarus Verilog
+model: build/model/channel_tb.vvp
+
+build/model/channel_tb.vvp: model/channel.sv model/channel_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+.PHONY: modeltest
+modeltest: model
+	vvp -n build/model/channel_tb.vvp
+
 sim: netlists
 	signoff sim signoff/channel.toml channel --corner tt
 
 # pictures of the drawn cells, committed under doc/
 layout-pictures: layouts
 	$(PYTHON_EXE) scripts/plots/layout_png.py $(LAYOUTS)
+
+# datasheet curves from what the last sign-off run left in build/signoff
+curves:
+	tclsh scripts/plots/curves.tcl
+
+# the datasheet's table of characteristics, from the same run
+characteristics:
+	tclsh scripts/plots/characteristics.tcl
+
+plots: curves characteristics layout-pictures
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: netlists layouts
@@ -55,7 +76,7 @@ pending:
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 
-test: tcltest signoff pending
+test: tcltest signoff curves characteristics pending
 
 clean:
 	rm -rf build

@@ -70,7 +70,7 @@ echo "reference_amp_ua = $&reference_amp_ua"
 * ramp from zero
 alterparam start_level = 0
 reset
-save i(vsense_bias) i(vsense_amp) v(inp) v(inn) v(vcmi) v(ready)
+save i(vsense_bias) i(vsense_amp) v(vdd) v(inp) v(inn) v(vcmi) v(ready)
 tran 10n 31u 0 20n
 let bias_ua = 1e6*i(vsense_bias)
 let amp_ua = 1e6*i(vsense_amp)
@@ -83,7 +83,10 @@ let ready_time = -1e-6
 meas tran ready_time when v(ready)=0.9 rise=1
 let ready_us = 1e6*ready_time
 echo "ready_us = $&ready_us"
-wrdata startup.txt bias_ua amp_ua
+let supply = v(vdd)
+let ready = v(ready)
+let sense_cm_trace = 1000*sense_cm
+wrdata startup.txt bias_ua amp_ua supply ready sense_cm_trace
 .endc
 
 .end

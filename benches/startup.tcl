@@ -32,3 +32,13 @@ dict for {name value} $times {
     puts [saiga::measure::figure settle_${name}_us [expr {1e6 * $value}]]
 }
 puts [saiga::measure::figure settle_us [expr {1e6 * [::tcl::mathfunc::max {*}[dict values $times]]}]]
+
+# Report a ready that never rises as 1000 us, as for a current that never settles
+set ready [saiga::measure::logged run.log ready_us]
+if {$ready < 0} {
+    puts "startup: ready never rose"
+    set ready 1000.0
+} else {
+    set ready [expr {$ready - 1e6 * $rampEnd}]
+}
+puts [saiga::measure::figure ready_after_ramp_us $ready]

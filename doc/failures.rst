@@ -236,3 +236,34 @@ any row whose bench holds a listed cell with no layout, so the bandwidth row
 failed although it was met. The configuration now lists amp_core and
 chop_demod only, and includes the schematics of bias and lpf as the bench's
 fixture.
+
+Planted fault: half R_B inside the gain window at hot corners
+-------------------------------------------------------------
+
+R_B was one res_high_po strip, and the half R_B fault drew it at half its
+length. The bias current rose by about 2x, so the channel gain rose to 29.8 dB
+at tt and 30.4 dB at ss_cold. At ff_hot and ss_hot the stack then left
+saturation and the gain fell back to 26.09 and 27.16 dB, inside the 22 to 28 dB
+window, so the gain row missed the fault there. R_B is now two units in
+parallel, each twice the old length plus one head's worth, which keeps the
+supply current within 0.1% at every corner. The fault leaves one unit out and the
+supply current halves. The ready detector then never asserts, so the sense
+nodes stay held and the channel gain falls to between -19.6 and -15.1 dB at
+every corner. The core alone still amplifies, with about 6 dB less gain, so
+the model's channel gain falls to between 19.97 and 20.54 dB (``signoff sim
+signoff/channel.toml channel --corner C`` and the same for ``model``, on a
+patched copy).
+
+Model parameters read where the filter loads the core
+-----------------------------------------------------
+
+The first cut of the model bench read the core's gain at 10 kHz, its delay
+from the phase at 200 kHz and Cin at 1 MHz. At tt the model then predicted
+25.77 dB against 26.09 dB on transistors. The filter pole lies near 10 kHz,
+so at 10 kHz the filter resistors load the amplifier and the gain reads 21.72
+against 22.46 V/V at 100 Hz, while in the chopped channel the filter
+capacitor holds the demodulated level and draws no current on average. At
+200 kHz the filter's own load still adds phase, so the delay read 20.9 ns
+against 18.5 ns at 1 MHz. The bench now reads the gain and Cin at 100 Hz and
+the pole from the phase at 1 MHz, and the model agrees within 0.03 to 0.06 dB
+at the four corners (``signoff sim signoff/channel.toml model --corner C``).

@@ -183,4 +183,110 @@ test wave-average-error-7 {a start that is not a number} -body {
     saiga::measure::wave::average {0 1 2} {0 1 2} start 1 1
 } -returnCodes error -result {window start is not a finite number: "start"}
 
+# Match harmonic parts, each given as a value and a tolerance
+proc partsMatch {expected actual} {
+    if {[dict keys $actual] ne {cos sin amplitude phase}} {
+        return 0
+    }
+    dict for {key limits} $expected {
+        lassign $limits value tolerance
+        if {!(abs([dict get $actual $key] - $value) <= $tolerance)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch parts partsMatch
+
+# Take harmonics of a sine on 5 to 20 ns steps
+test wave-harmonic-1 {sine lagging by 0.5 rad} -body {
+    lassign [caseVector sine.txt v(lag)] time lag
+    saiga::measure::wave::harmonic $time $lag 0 1e-6 3 1
+} -match parts -result {
+    cos {0.175517 2e-4} sin {0.095885 2e-4} amplitude {0.2 2e-4} phase {0.5 2e-5}
+}
+
+test wave-harmonic-2 {sine leading by 0.5 rad} -body {
+    lassign [caseVector sine.txt v(lead)] time lead
+    saiga::measure::wave::harmonic $time $lead 0 1e-6 3 1
+} -match parts -result {
+    cos {0.175517 2e-4} sin {-0.095885 2e-4} amplitude {0.2 2e-4} phase {-0.5 2e-5}
+}
+
+test wave-harmonic-3 {phase counts from the window start} -body {
+    lassign [caseVector sine.txt v(lag)] time lag
+    saiga::measure::wave::harmonic $time $lag 0.25e-6 1e-6 3 1
+} -match parts -result {
+    cos {0.095885 2e-4} sin {-0.175517 2e-4} phase {-1.070796 2e-5}
+}
+
+test wave-harmonic-4 {a sine and its offset have no second harmonic} -body {
+    lassign [caseVector sine.txt v(lag)] time lag
+    dict get [saiga::measure::wave::harmonic $time $lag 1e-6 1e-6 3 2] amplitude
+} -match near -result {0 1e-5}
+
+# Take harmonics of the square tone
+# The 1 ns ramps scale harmonic k by sinc(pi k / 1000) and delay it by
+# half a ramp, which the expected values include.
+test wave-harmonic-5 {first harmonic of the square tone is 4/pi of 0.1 V} -body {
+    lassign [caseVector tone.txt v(outp)] time outp
+    saiga::measure::wave::harmonic $time $outp 0.25e-6 1e-6 8 1
+} -match parts -result {
+    cos {-3.99998684e-4 1e-9} sin {0.127323117 1e-9}
+    amplitude {0.127323745 1e-9} phase {1.573937919 1e-9}
+}
+
+test wave-harmonic-6 {third harmonic of the square tone} -body {
+    lassign [caseVector tone.txt v(outp)] time outp
+    saiga::measure::wave::harmonic $time $outp 0.25e-6 1e-6 8 3
+} -match parts -result {amplitude {0.042440690 1e-9} phase {1.580221105 1e-9}}
+
+test wave-harmonic-7 {the inverted tone turns the phase by pi} -body {
+    lassign [caseVector tone.txt v(outn)] time outn
+    saiga::measure::wave::harmonic $time $outn 0.25e-6 1e-6 8 1
+} -match parts -result {amplitude {0.127323745 1e-9} phase {-1.567654734 1e-9}}
+
+test wave-harmonic-8 {the square tone has no second harmonic} -body {
+    lassign [caseVector tone.txt v(outp)] time outp
+    dict get [saiga::measure::wave::harmonic $time $outp 0.25e-6 1e-6 8 2] amplitude
+} -match near -result {0 1e-12}
+
+# Reject a harmonic the record cannot give
+test wave-harmonic-error-1 {a truncated run} -body {
+    lassign [caseVector truncated.txt v(outp)] time outp
+    saiga::measure::wave::harmonic $time $outp 1.25e-6 1e-6 8 1
+} -returnCodes error -result {waveform ends at 6.488604e-6 s, the window needs 9.25e-6 s (truncated run)}
+
+test wave-harmonic-error-2 {no periods} -body {
+    saiga::measure::wave::harmonic {0 1 2} {0 1 2} 0 1 0 1
+} -returnCodes error -result {period count must be a whole number of at least 1, got "0"}
+
+test wave-harmonic-error-3 {harmonic zero} -body {
+    saiga::measure::wave::harmonic {0 1 2} {0 1 2} 0 1 1 0
+} -returnCodes error -result {harmonic must be a whole number of at least 1, got "0"}
+
+test wave-harmonic-error-4 {a fraction of a harmonic} -body {
+    saiga::measure::wave::harmonic {0 1 2} {0 1 2} 0 1 1 1.5
+} -returnCodes error -result {harmonic must be a whole number of at least 1, got "1.5"}
+
+test wave-harmonic-error-5 {a harmonic that is not given} -body {
+    saiga::measure::wave::harmonic {0 1 2} {0 1 2} 0 1 1 {}
+} -returnCodes error -result {harmonic is not a finite number: ""}
+
+test wave-harmonic-error-6 {a zero period} -body {
+    saiga::measure::wave::harmonic {0 1 2} {0 1 2} 0 0 1 1
+} -returnCodes error -result {period must be positive, got 0.0}
+
+test wave-harmonic-error-7 {values that do not match the scale} -body {
+    saiga::measure::wave::harmonic {0 1 2} {0 1} 0 1 1 1
+} -returnCodes error -result {scale has 3 points but the values have 2}
+
+test wave-harmonic-error-8 {a nan value} -body {
+    saiga::measure::wave::harmonic {0 1 2} {0 nan 2} 0 1 1 1
+} -returnCodes error -result {value at point 2 is not a finite number: "nan"}
+
+test wave-harmonic-error-9 {a scale that goes back} -body {
+    saiga::measure::wave::harmonic {0 2 1 3} {0 1 2 3} 0 1 2 1
+} -returnCodes error -result {scale does not increase at point 3 (1.0 after 2.0)}
+
 cleanupTests

@@ -56,11 +56,16 @@ C {lab_pin.sym} 1400 150 0 0 {name=l17 lab=loop_cascode}
 C {lab_pin.sym} 1440 180 0 1 {name=l18 lab=vbnc}
 C {lab_pin.sym} 1440 150 0 1 {name=l19 lab=partner_source}
 T {matches M3} 1360 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1750 150 0 0 {name=R2 W=1.41 L=67.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1750 150 0 0 {name=R2 W=1.41 L=136.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1750 120 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 1750 180 0 1 {name=l21 lab=partner_source}
 C {lab_pin.sym} 1730 150 0 0 {name=l22 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1870 150 0 0 {name=R5 W=1.41 L=136.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1870 120 0 1 {name=l1053 lab=vdd}
+C {lab_pin.sym} 1870 180 0 1 {name=l1054 lab=partner_source}
+C {lab_pin.sym} 1850 150 0 0 {name=l1055 lab=vss}
 T {R_B, 5.25 uA at tt} 1690 210 0 0 0.2 0.2 {}
+T {two units in parallel, each 2L plus one head} 1690 230 0 0 0.2 0.2 {}
 T {Beta multiplier, NMOS side (vbn, vbnc)} 40 360 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 100 470 0 0 {name=R3 W=1.41 L=175 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 440 0 1 {name=l23 lab=vbnc}

@@ -52,5 +52,6 @@ source [file join $::saiga::measure::here demod.tcl]
 source [file join $::saiga::measure::here gain.tcl]
 source [file join $::saiga::measure::here settle.tcl]
 source [file join $::saiga::measure::here noise.tcl]
+source [file join $::saiga::measure::here fit.tcl]
 
 package provide saiga::measure 1.0

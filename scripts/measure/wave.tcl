@@ -129,6 +129,92 @@ proc ::saiga::measure::wave::average {scale values t0 period n} {
     return [expr {[Integral $scale $values $start $end] / ($n * $period)}]
 }
 
+# Return the cos and sin parts, amplitude and phase (rad) of harmonic k of
+# values over n whole periods from t0. The component reads
+# amplitude * cos(2 pi k (t - t0) / period - phase).
+proc ::saiga::measure::wave::harmonic {scale values t0 period n k} {
+    lassign [Window $t0 $period $n] start period n
+    set order [::saiga::measure::Number $k harmonic]
+    if {$order < 1 || $order != floor($order)} {
+        error "harmonic must be a whole number of at least 1, got \"$k\""
+    }
+
+    # Check every sample, leaving a length mismatch to Cover
+    if {[llength $values] == [llength $scale]} {
+        set previous {}
+        set point 0
+        foreach time $scale value $values {
+            incr point
+            set time [::saiga::measure::Number $time "scale at point $point"]
+            ::saiga::measure::Number $value "value at point $point"
+            if {$previous ne {} && $time <= $previous} {
+                error "scale does not increase at point $point\
+                    ($time after $previous)"
+            }
+            set previous $time
+        }
+    }
+    set end [expr {$start + $n * $period}]
+    Cover $scale $values $start $end [expr {1e-6 * $period}]
+
+    # Collect the pieces inside the window
+    set count [llength $scale]
+    set index [Locate $scale $start]
+    set times [list $start]
+    set samples [list [At $scale $values $index $start]]
+    while {$index < $count && [lindex $scale $index] < $end} {
+        lappend times [lindex $scale $index]
+        lappend samples [lindex $values $index]
+        incr index
+    }
+    lappend times $end
+    lappend samples [At $scale $values $index $end]
+
+    # Integrate each linear piece times the cosine in closed form
+    set omega [expr {2.0 * acos(-1.0) * $order / $period}]
+    set cosSum 0.0
+    set sinSum 0.0
+    foreach timeBefore [lrange $times 0 end-1] timeAfter [lrange $times 1 end] \
+            before [lrange $samples 0 end-1] after [lrange $samples 1 end] {
+        set width [expr {$timeAfter - $timeBefore}]
+        set middle [expr {$omega * (($timeBefore + $timeAfter) / 2.0 - $start)}]
+        set halfAngle [expr {$omega * $width / 2.0}]
+        set mean [expr {($before + $after) / 2.0}]
+        set halfRise [expr {($after - $before) / 2.0}]
+        lassign [Spherical $halfAngle] even odd
+        set cosSum [expr {$cosSum + $width * ($mean * $even * cos($middle)
+            - $halfRise * $odd * sin($middle))}]
+        set sinSum [expr {$sinSum + $width * ($mean * $even * sin($middle)
+            + $halfRise * $odd * cos($middle))}]
+    }
+
+    set cosPart [expr {2.0 * $cosSum / ($n * $period)}]
+    set sinPart [expr {2.0 * $sinSum / ($n * $period)}]
+    return [dict create \
+        cos $cosPart \
+        sin $sinPart \
+        amplitude [expr {hypot($cosPart, $sinPart)}] \
+        phase [expr {atan2($sinPart, $cosPart)}]]
+}
+
+# Return sin(x)/x and (sin(x) - x cos(x))/x^2, the weights of the mean and
+# the slope of a linear piece. The second uses its series below 0.1,
+# because the closed form loses digits there to cancellation.
+proc ::saiga::measure::wave::Spherical {x} {
+    if {$x == 0} {
+        return {1.0 0.0}
+    }
+    set even [expr {sin($x) / $x}]
+    if {abs($x) < 0.1} {
+        set square [expr {$x * $x}]
+        set odd [expr {$x * (1.0 / 3.0 - $square * (1.0 / 30.0
+            - $square * (1.0 / 840.0 - $square / 45360.0)))}]
+    } else {
+        set odd [expr {(sin($x) - $x * cos($x)) / ($x * $x)}]
+    }
+    return [list $even $odd]
+}
+
 # Check window arguments and return them as numbers.
 proc ::saiga::measure::wave::Window {t0 period n} {
     set start [::saiga::measure::Number $t0 "window start"]

@@ -174,6 +174,16 @@ foreach time [grid [list 0.0 $start 10e-6] 20e-9] {
 }
 write settle.txt {time i(vdd) i(vbias) v(drift)} $settleRows
 
+# Build two sines with phases of +0.5 and -0.5 rad
+set pi [expr {acos(-1.0)}]
+set sineRows {}
+foreach time [grid {0.0 4e-6} 12.5e-9] {
+    set angle [expr {2.0 * $pi * $time / $period}]
+    lappend sineRows [list $time [expr {0.3 + 0.2 * cos($angle - 0.5)}] \
+        [expr {0.3 + 0.2 * cos($angle + 0.5)}]]
+}
+write sine.txt {time v(lag) v(lead)} $sineRows
+
 # Write the broken files
 set header [format " %-15s %-15s" time v(ramp)]
 set lines [lmap row [lrange $rampRows 0 11] {line $row}]

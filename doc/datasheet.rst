@@ -1,0 +1,281 @@
+saiga-chop datasheet
+====================
+
+saiga-chop is a chopper-stabilized readout channel for a differential
+capacitive MEMS accelerometer in the SKY130 PDK, supplied from 1.7 to 1.9 V
+and specified from -40 to 85 C. The channel drives the two ends of the
+sensor's half-bridge in antiphase between ground and ``vm`` at the 1 MHz
+chopping clock, so a capacitance imbalance dC appears at the sense node as a
+square wave of 2 dC Vm / (2C0 + Cp + Cin) peak to peak. A fully differential
+telescopic cascode amplifier with resistive loads amplifies it, a
+transmission-gate demodulator on the same clock folds it back to DC, and an RC
+low-pass with its pole near 10 kHz removes the amplifier's own offset and
+flicker noise, which the demodulator has moved to the chopping frequency. The
+amplifier input is never switched, and there is no trim.
+
+At tt the channel gain is 26.1 dB over Vsense / 2, the chopped input noise is
+8.6 nV/rtHz, the residual offset stays within 22 uV (mean plus or minus 3
+sigma) at every corner, and the channel draws 270 uA. The amplifier core
+and both choppers are drawn, and these figures simulate their extracted
+layouts. The section on electrical characteristics gives every figure with
+its corner spread and source.
+
+Pins
+----
+
+============  =========  ===================================================
+Pin           Direction  Function
+============  =========  ===================================================
+vdd, vss      supply     1.7 to 1.9 V
+clk, clkb     input      1 MHz chopping clock and its complement, 0 to vdd
+vm            input      0.6 V bridge excitation
+vcmi          input      0.15 V input common mode
+rst           input      high holds both sense nodes at ``vcmi``
+exc_a, exc_b  output     bridge ends, driven between vss and vm
+inp           input      sense node
+inn           input      dummy node, 500 fF to vss
+aoutp, aoutn  output     chopped amplifier outputs
+outp, outn    output     filtered channel outputs
+============  =========  ===================================================
+
+For dC > 0, ``outp - outn`` is positive. ``exc_a`` carries ``vm`` while
+``clk`` is high, and the demodulator passes the amplifier straight through in
+that phase.
+
+Operating conditions
+--------------------
+
+These are the conditions under which every figure below was simulated.
+
+=====================  =====================================================
+Quantity               Condition
+=====================  =====================================================
+Supply                 1.7 to 1.9 V
+Temperature            -40 to 85 C
+Chopping clock         1 MHz, 50% duty, through 200 ohm, 2 ns edges
+vm                     0.6 V through 50 ohm
+vcmi                   0.15 V through 10 kohm
+Sensor                 C0 = 100 fF a arm, Cp = 300 fF at the sense node
+Dummy on inn           500 fF (2C0 + Cp)
+Full scale             dC = +-5 fF
+Loads                  1 pF on each of aoutp, aoutn, outp and outn
+=====================  =====================================================
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high resistors and
+capacitors), ff_hot (1.9 V, 85 C, low resistors and capacitors) and ss_hot
+(1.7 V, 85 C, low resistors and capacitors).
+
+Power-up and reset
+------------------
+
+Raise ``rst`` with the supply and hold it until ``vdd``, ``vcmi``, ``vm`` and
+both clock phases are valid. While ``rst`` is high, and until the bias cell
+asserts its internal ``ready``, both sense nodes are held at ``vcmi``. Ready
+rises 2.5 to 4.2 us after the end of a 10 us supply ramp, and the bias
+currents settle within 6.4 us of it (startup bench, all four corners). After
+the release the sense nodes are held by a bias network of about 1 Gohm, so
+their common mode needs no refresh.
+
+The demodulated output is valid within a few chopping periods of the release.
+The filtered output follows with the filter's time constant of 16 to 20 us,
+so allow 140 us for 0.1% settling. If a source arrives after ``rst`` has
+been released, the sense nodes recover through the bias network within a few
+milliseconds, and the gain read 20 us after the release differs by 0.08 dB or
+less from normal operation (power_order bench at ss_cold).
+
+.. image:: startup.png
+   :alt: Supply, ready, bias and amplifier currents, and the sense-node common
+         mode during a 10 us supply ramp at tt and ss_cold
+
+Electrical characteristics
+--------------------------
+
+Min and Max are taken over tt, ss_cold, ff_hot and ss_hot, and over 30 fixed-seed
+mismatch samples where the row has them. Typ is the tt value, or the mean of
+its samples. The source column says what was simulated:
+
+- extracted: the drawn chop_mod, amp_core and chop_demod, extracted with
+  capacitance only, with the bias and filter cells as schematics;
+- schematic: every cell from its schematic, for the rows that read device
+  probes, which extraction renumbers;
+- model: the real-number model of the section below, with parameters from
+  block runs at the same corner.
+
+The noise density is an estimate from .noise, because ngspice has no periodic
+noise analysis. It is the extracted core's input density at the chopping
+frequency and its odd harmonics, weighted by the square wave's coefficients,
+plus the bias network and the filter resistors referred through the gain. The
+offset is untrimmed.
+
+.. include:: characteristics.rst
+
+Every value in the table comes from ``make signoff``, which runs ``signoff
+run`` on each configuration in signoff/. ``bash .ci/run`` calls it on every
+landing, and the table is the one it left for the commit that carries this
+file.
+
+Typical curves
+--------------
+
+The channel's demodulated output for dC = +2 and -2 fF at tt, with the
+amplifier output behind it, shows the settling of each half period. The
+difference of the two averages over Vsense / 2 is the channel gain.
+
+.. image:: demodulated.png
+   :alt: Demodulated output for +2 and -2 fF at tt
+
+The amplifier core's response with its loads (the demodulator, the filter and
+1 pF a side) falls by 3 dB at 7.8 to 9.4 MHz.
+
+.. image:: amp_ac.png
+   :alt: Amplifier core magnitude and phase at the four corners
+
+The noise shares show which blocks set the input noise at each corner.
+
+.. image:: noise_shares.png
+   :alt: Input-referred noise shares by block at the four corners
+
+The model's output over the full scale of +-5 fF stays within 0.02% of full
+scale from a straight line at every corner.
+
+.. image:: model_transfer.png
+   :alt: Model output and its deviation from a straight line against dC at tt
+
+Application notes
+-----------------
+
+Input common mode
+  Set ``vcmi`` to 0.15 V from a source of 10 kohm or less. That level keeps
+  every device of the telescopic stack saturated at 1.7 V, ss and -40 C.
+  The sense nodes take their DC from ``vcmi`` through the bias network, so
+  the sensor needs no DC path of its own.
+
+Sensor and dummy
+  The amplifier's input capacitance (513 to 544 fF at 1 MHz) is matched to
+  2C0 + Cp = 500 fF. A sensor with other values changes the gain through the
+  division by 2C0 + Cp + Cin. The dummy on ``inn`` should then equal 2C0 + Cp
+  of the sensor used, so that both amplifier inputs see the same
+  capacitance.
+
+Loads
+  The bandwidth row holds with 1 pF on each amplifier output. A heavier load
+  on ``aoutp`` or ``aoutn`` slows the settling of each half period and lowers
+  the gain. Keep wiring on ``inp`` and ``inn`` short and alike, because it
+  adds to Cin.
+
+Next stage
+  ``outp`` and ``outn`` are the ends of a 33 pF MIM capacitor behind two
+  res_high_po resistors of about 240 kohm. The next stage must present a
+  differential DC resistance above 500 Mohm to keep the gain loss below 0.1%,
+  and at most 1 pF a side. A switched-capacitor input must sample through a
+  buffer, or with a sampling capacitor much smaller than the filter
+  capacitor, because the filter recharges it with a 16 us time constant.
+
+Real-number model
+-----------------
+
+model/channel.sv is a real-number SystemVerilog model of the channel with the
+same pins. ``inp`` and ``inn`` carry the sensor's open-circuit voltage at each
+sense node, that is, the charge that the bridge injects divided by the
+sensor's own capacitance. The model divides it by ``csensor + cin`` itself.
+Every figure is a parameter:
+
+============  ===========================================================
+Parameter     Meaning
+============  ===========================================================
+gain          amplifier DC differential gain through the demodulator, V/V
+pole          amplifier single pole, Hz
+cin           amplifier input capacitance a side, F
+csensor       sensor capacitance at each sense node (2C0 + Cp), F
+filter_pole   output low-pass pole, Hz
+offset        residual input offset, V
+ripple        output ripple at the chopping frequency, V
+ripple_phase  its phase after the rising edge of ``clk``, rad
+cubic         a3 / a1 of the amplifier's static transfer, 1/V2
+noise         input noise density, V/rtHz
+output_cm     output common mode above vss, V
+step          time step, s (a whole number of picoseconds)
+seed          seed of the noise source
+============  ===========================================================
+
+The model bench (``signoff sim signoff/channel.toml model --corner C``) makes
+the parameters from block runs at the corner and then runs the model in
+Icarus Verilog:
+
+- the gain at 100 Hz, the pole from the phase at 1 MHz, Cin at 100 Hz and
+  the output common mode from the core with its loads (benches/model_core.spice);
+- the cubic term from the core's static transfer over the sense-node swing
+  of the +-5 fF full scale;
+- the noise density from the noise bench's deck and fold;
+- the residual offset and ripple from a short transient of the whole channel
+  at +2 and -2 fF, which also gives the transistor channel gain.
+
+The gain is read at 100 Hz because the filter capacitor holds the
+demodulated level and draws no current on average, and the pole at 1 MHz
+because the filter capacitor is a short there. The model's channel gain
+agrees with the transistors within 0.03 to 0.06 dB at the four corners, and
+the limit is 0.5 dB. The full-scale sweep runs with the noise source off,
+because a four-period average of the noise is about 0.1% of full scale.
+
+model/channel_run.sv runs the model on the bench sensor (C0 = 100 fF,
+Cp = 300 fF, Vm = 0.6 V). Compile it with the parameters and run it with the
+stimulus as plusargs::
+
+    iverilog -g2012 -s channel_run -Pchannel_run.gain=22.46 ... \
+        -o run.vvp model/channel.sv model/channel_run.sv
+    vvp -n run.vvp +vdd=1.8 +dcap_start=2e-15 +dcap_step=-4e-15 \
+        +levels=2 +hold=7 +out=run.txt
+
+Level k holds dC = dcap_start + k dcap_step for ``hold`` whole periods, and
+``+reset=T`` holds ``rst`` high for the first T seconds. The file has one row
+a step with the columns ``time dcap demodulated output``. The model's own
+testbench, model/channel_tb.sv, checks the output's sign, the gain and
+filter pole against the parameters, the offset, the cubic term, the noise,
+the ripple, the rails and a reset from unknown inputs (``make modeltest``, and
+tests/model.test in ``make tcltest``).
+
+The model leaves out the bias start-up and ``ready``, the clock feedthrough
+other than the residual offset and ripple, and the sense-node bias network,
+so out of reset its sense nodes keep their DC.
+
+Sign-off and generated files
+----------------------------
+
+The channel has no logic, because both clock phases and ``rst`` come from the
+system, so it has no OpenROAD flow and no logic fault. Two circuit faults are
+planted in the bias cell, which stays schematic: a cut start-up path, caught
+by the start-up row, and R_B with one of its two units left out, caught by
+the channel gain row, the model's own gain row and the stack margin row at
+every corner. The layout fault, one input-pair finger wired to the other side,
+is caught by amp_core's LVS.
+
+These files are generated from what the last ``make signoff`` left in
+build/signoff, and are committed with their generators:
+
+=====================  =================================================
+File                   Generator
+=====================  =================================================
+characteristics.rst    scripts/plots/characteristics.tcl (``make characteristics``)
+demodulated.png        scripts/plots/curves.tcl (``make curves``)
+amp_ac.png             scripts/plots/curves.tcl
+noise_shares.png       scripts/plots/curves.tcl
+startup.png            scripts/plots/curves.tcl
+model_transfer.png     scripts/plots/curves.tcl
+amp_core.png           scripts/plots/layout_png.py (``make layout-pictures``)
+chop_mod.png           scripts/plots/layout_png.py
+chop_demod.png         scripts/plots/layout_png.py
+=====================  =================================================
+
+``make plots`` draws them all. The layout pictures are drawn with KLayout's
+Python module from the GDS that the Magic scripts write, which is the one
+script of the project that is not Tcl, because KLayout scripts only in Python
+and Ruby.
+
+.. image:: amp_core.png
+   :alt: amp_core layout
+
+.. image:: chop_mod.png
+   :alt: chop_mod layout
+
+.. image:: chop_demod.png
+   :alt: chop_demod layout

@@ -26,15 +26,17 @@ vcmi (10 kohm) --------------------------------^   ^        (1 pF each)         
 
 chop_mod, amp_core and chop_demod are drawn, and every channel row below
 simulates their extracted layouts (capacitance only), with estimated wire
-loads left on the nets between cells. bias and lpf are schematics. Each
-nominal figure was made by `signoff sim signoff/channel.toml channel amp_ac
-cmfb_loop startup noise sense_recovery --corner C --samples 0`, and each
-mismatch figure (30 samples) by `signoff sim signoff/channel.toml offset
---corner C`. The stack margin reads device probes, which only the schematics
-carry, so it comes from `signoff sim signoff/probes.toml headroom --corner C`
-on the schematics. Noise is an estimate from .noise. Note that signoff's own
-table marks these rows as met on the schematic, because every bench also
-carries bias or lpf, which stay schematic (see signoff/pending).
+loads left on the nets between cells. bias and lpf are schematics, so
+signoff's own table marks these rows as met on the schematic. Every figure
+comes from the `signoff run` of each configuration that `bash .ci/run` made
+on the commit that carries this table. To remake one, run `signoff sim
+signoff/channel.toml BENCH --corner C` with the bench named in the row. The
+stack margin reads device probes, which only the schematics carry, so it
+comes from signoff/probes.toml on the schematics. The model rows come from
+the real-number model, whose parameters the model bench takes from block runs
+at the same corner. Noise is an estimate from .noise. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the same figures with their
+spread over mismatch, and the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
@@ -62,8 +64,8 @@ power_order --corner ss_cold` brings `vm`, the clock pair and `vcmi` up last
 in turn. Read 20 us after the reset's release, every order gives 25.96 dB,
 0.08 dB below the 26.04 dB that the same bench reads as the channel bench
 does. The
-crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst). The
-model rows stand in [signoff/pending](signoff/pending).
+crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst).
+[signoff/pending](signoff/pending) is empty.
 
 Each drawn cell has its own sign-off configuration, with one row on that
 cell alone:
@@ -82,13 +84,21 @@ and 35.3 fF.
 
 ![amp_core](doc/amp_core.png)
 
+The channel has no logic, because both clock phases and `rst` come from the
+system, so it has no OpenROAD flow and no logic fault. Two circuit faults are
+planted in bias, which stays schematic so that a patch to it still moves the
+channel rows: a cut start-up path (start-up row) and R_B with one of its two
+units left out (the channel gain row, the model's own gain row and the stack
+margin row, each at every corner). The layout fault, one input-pair finger
+wired to the other side, is caught by amp_core's LVS.
+
 ## Getting started
 
 You need the sign-off command `signoff`, which this project uses as its
 sign-off and does not contain. Only a run that ends in `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item is on the pending
-list. The other tools (ngspice, xschem, Magic, tclsh with tcllib, make) and the
-SKY130 PDK under `$PDK_ROOT` must be on the machine. On a fresh machine,
+list. The other tools (ngspice, xschem, Magic, Icarus Verilog, gnuplot, tclsh
+with tcllib, make) and the SKY130 PDK under `$PDK_ROOT` must be on the machine. On a fresh machine,
 this installs what is missing, builds the netlists, runs the tests and the
 sign-off, and prints the open items:
 
@@ -110,13 +120,15 @@ make test
 |---|---|
 | `xschem/` | The five leaf cells and their symbols: chop_mod, amp_core, chop_demod, lpf, bias |
 | `netlist/` | `channel.spice`, the hand-written channel with estimated wire loads |
-| `layout/` | Magic Tcl scripts that draw chop_mod and chop_demod |
+| `layout/` | Magic Tcl scripts that draw chop_mod, amp_core and chop_demod |
 | `crossings/` | The configurations that `make crossings` runs outside CI, with the extra corners |
 | `benches/` | ngspice decks, one per bench, and their Tcl post scripts |
 | `scripts/measure/` | The Tcl measurement package (averages, demodulation, gain and offset, settling, noise fold) |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list: `channel.toml` holds the specification's rows, `probes.toml` the rows that read schematic device probes, and each drawn cell has its own |
 | `tests/` | tcltest cases of the measurement package, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | The error budget, the design review table, the crossing runs, the design failure notes, and pictures of the drawn cells, which `make layout-pictures` generates with scripts/plots/layout_png.py |
+| `model/` | The real-number SystemVerilog model of the channel, its testbench and the runner that the model bench drives |
+| `scripts/plots/` | Generators of the datasheet's curves (gnuplot), its table of characteristics and the layout pictures |
+| `doc/` | The datasheet, the error budget, the design review table, the crossing runs, the design failure notes, and the generated curves, table and layout pictures (`make plots`) |
 
 ## Channel pins
 
