@@ -71,7 +71,7 @@ Power-up and reset
 Raise ``rst`` with the supply and hold it until ``vdd``, ``vcmi``, ``vm`` and
 both clock phases are valid. While ``rst`` is high, and until the bias cell
 asserts its internal ``ready``, both sense nodes are held at ``vcmi``. Ready
-rises 2.5 to 4.2 us after the end of a 10 us supply ramp, and the bias
+rises 0.5 to 4.2 us after the end of a 10 us supply ramp, and the bias
 currents settle within 6.4 us of it (startup bench, all four corners). After
 the release the sense nodes are held by a bias network of about 1 Gohm, so
 their common mode needs no refresh.
@@ -108,6 +108,12 @@ plus the bias network and the filter resistors referred through the gain. The
 offset is untrimmed.
 
 .. include:: characteristics.rst
+
+The least stack margin misses its 50 mV at ff_hot in two of 30 mismatch
+samples (37.6 and 45.1 mV). The output common mode spreads with a sigma of
+20 mV there, and this row stays open until the CMFB error amplifier is
+redesigned. Every stack device still keeps a positive margin in those samples, and the
+gain and offset rows hold over their own 30 samples on the extracted core.
 
 Every value in the table comes from ``make signoff``, which runs ``signoff
 run`` on each configuration in signoff/. ``bash .ci/run`` calls it on every
@@ -245,8 +251,9 @@ The channel has no logic, because both clock phases and ``rst`` come from the
 system, so it has no OpenROAD flow and no logic fault. Two circuit faults are
 planted in the bias cell, which stays schematic: a cut start-up path, caught
 by the start-up row, and R_B with one of its two units left out, caught by
-the channel gain row, the model's own gain row and the stack margin row at
-every corner. The layout fault, one input-pair finger wired to the other side,
+the channel gain row and the model's own gain row at every corner. The stack
+margin row would catch it too, but that row misses at ff_hot without the
+fault, so the fault stays open beside it. The layout fault, one input-pair finger wired to the other side,
 is caught by amp_core's LVS.
 
 These files are generated from what the last ``make signoff`` left in

@@ -267,3 +267,41 @@ capacitor holds the demodulated level and draws no current on average. At
 against 18.5 ns at 1 MHz. The bench now reads the gain and Cin at 100 Hz and
 the pole from the phase at 1 MHz, and the model agrees within 0.03 to 0.06 dB
 at the four corners (``signoff sim signoff/channel.toml model --corner C``).
+
+Stack margin below 50 mV at ff_hot under mismatch
+-------------------------------------------------
+
+Splitting R_B added a device, so every mismatch sample draws new values. With
+the new draws the least stack margin at ff_hot is 37.6 mV (sample 29) and
+45.1 mV (sample 5), against 50 mV, while the other corners keep 51.2 mV or
+more (``signoff run signoff/probes.toml``). The earlier draws never reached
+that tail, which sits about 3 sigma below the mean of 65 mV. In sample 29 the
+NMOS cascode of one side is the device at the edge. Its output common mode sits
+about 30 mV below the nominal 512 mV, and the amplifier's own offset moves
+that side about 12 mV lower again.
+
+The output common mode spreads with a sigma of 20 mV at ff_hot, and the CMFB
+error amplifier's input sees cms - vocm spread with a sigma of 16 mV. These
+were tried on the schematic headroom bench at ff_hot over the same 30 samples
+(``signoff sim signoff/probes.toml headroom --corner ff_hot``):
+
+1. CMFB pair ME3 and ME4 at four times the width: least margin 40.9 mV,
+   common-mode sigma 19 mV. The pair is not the source.
+2. CMFB loads ME5 and ME6 at four times the width and length: least margin
+   -4.3 mV, because the common mode moved, and a sigma of 18.8 mV. The loads
+   are not the source either. Four times wider tails broke the loop, and tails
+   four times larger in area left the sigma at 19.8 mV.
+3. Degeneration RDEG at a quarter of its length: least margin 40.0 mV,
+   common-mode sigma 15.2 mV. It raises the error amplifier's gain and the
+   CMFB loop gain, whose phase margin at ff_hot is 60.5 deg against 55 deg.
+   The phase margin of this variant was not simulated.
+
+The error amplifier's devices are not the source. Its gain from cms - vocm to
+``vcmfb`` is about 0.35 (a sigma of 5.6 mV at ``vcmfb`` against 16 mV at its
+input), so any current mismatch that the CMFB must absorb through the sinks
+appears about three times larger at its input. The likely source is the
+mismatch between the main pair's tail and the fixed sinks, which was not
+isolated. The fix needs a CMFB error amplifier with more gain at the same phase
+margin, or a sink share taken by the CMFB that is large enough to absorb the
+mismatch with less swing at ``vcmfb``, in amp_core's schematic and layout. The
+row stays in signoff/pending with its best figure, 37.6 mV.

@@ -22,7 +22,7 @@ set rows {
     channel gain                "Channel gain, +-2 fF"                       extracted
     channel gain_mismatch       "Channel gain, +-2 fF, 30 mismatch samples"  extracted
     channel fullscale_gain      "Channel gain, +-5 fF"                       extracted
-    channel model_channel_gain  "Channel gain, +-2 fF"                       model
+    channel model_channel_gain  "Channel gain, +-2 fF, model"                model
     channel model_gain          "Model gain minus transistor gain"           "model, extracted"
     channel nonlinearity        "Nonlinearity, +-5 fF (stretch)"             model
     channel noise               "Input noise density, 100 Hz to 1 kHz"       "extracted, .noise estimate"

@@ -41,17 +41,21 @@ spread over mismatch, and the curves.
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
 | Channel gain, +-2 fF (channel) | 22 to 28 dB | 26.09 dB | 26.03 dB | 25.75 dB | 25.86 dB |
-| Channel gain over 30 samples (offset) | 22 to 28 dB | 25.22 to 26.73 | 24.84 to 26.88 | 25.11 to 26.24 | 25.18 to 26.36 |
+| Channel gain over 30 samples (offset) | 22 to 28 dB | 25.71 to 26.64 | 25.49 to 26.74 | 25.41 to 26.18 | 25.50 to 26.30 |
 | Channel gain, +-5 fF (fullscale) | 22 to 28 dB, tt | 26.07 dB | | | |
+| Model channel gain, +-2 fF (model, project row) | 22 to 28 dB | 26.12 dB | 26.06 dB | 25.78 dB | 25.91 dB |
+| Model gain minus transistor gain (model) | 0.5 dB | 0.034 dB | 0.028 dB | 0.033 dB | 0.055 dB |
+| Nonlinearity over +-5 fF, model (model, stretch) | 0.5% | 0.0071% | 0.0089% | 0.0183% | 0.0125% |
 | Chopped input noise (noise) | 25 nV/rtHz | 8.58 | 7.71 | 8.99 | 8.98 |
-| Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 16.9 uV | 19.1 uV | 17.6 uV | 21.3 uV |
+| Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 17.1 uV | 19.8 uV | 17.7 uV | 21.5 uV |
 | Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 8.47 MHz | 7.76 MHz | 9.34 MHz | 9.37 MHz |
 | CMFB phase margin (cmfb_loop) | 55 deg | 64.5 deg | 65.2 deg | 60.5 deg | 63.7 deg |
 | Bias settled after a 10 us ramp (startup) | 10 us | 4.57 us | 6.40 us | 2.32 us | 4.15 us |
+| Ready after the end of the ramp (startup, project row) | 10 us | 2.44 us | 4.18 us | 0.51 us | 2.51 us |
 | Supply current (channel) | 300 uA at tt | 269.6 uA | 193.8 uA | 349.0 uA | 354.4 uA |
 | Input capacitance a side (amp_ac, project row) | 450 to 550 fF | 523 fF | 544 fF | 525 fF | 513 fF |
-| Least stack margin over 30 samples, schematic (headroom, project row) | 50 mV | 61.1 mV | 55.7 mV | 56.0 mV | 54.4 mV |
-| Sense-node common mode 10 us after the ramp (startup, project row) | 5 mV | -2.98 mV | -3.73 mV | -2.68 mV | -3.20 mV |
+| Least stack margin over 30 samples, schematic (headroom, project row) | 50 mV | 58.1 mV | 53.0 mV | **37.6 mV, pending** | 51.2 mV |
+| Sense-node common mode 10 us after the ramp (startup, project row) | 5 mV | -2.95 mV | -3.77 mV | -2.68 mV | -3.25 mV |
 | Sense-node operating point minus vcmi (sense_recovery, project row) | 10 mV | -0.23 mV | -0.34 mV | -0.47 mV | -0.65 mV |
 | Recovery of a step up / down to 1 mV (sense_recovery, project row) | 10 ms | 3.33 / 1.95 ms | 5.30 / 2.75 ms | 2.43 / 1.56 ms | 3.38 / 2.19 ms |
 | Bias network's noise share (noise, project row) | 1.5 nV/rtHz | 0.85 | 0.59 | 1.08 | 0.92 |
@@ -65,7 +69,10 @@ in turn. Read 20 us after the reset's release, every order gives 25.96 dB,
 0.08 dB below the 26.04 dB that the same bench reads as the channel bench
 does. The
 crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst).
-[signoff/pending](signoff/pending) is empty.
+The stack margin misses its 50 mV at ff_hot in two of 30 samples, and stands
+in [signoff/pending](signoff/pending) with three recorded attempts in
+[doc/failures.rst](doc/failures.rst), together with the headroom fault that
+cannot be judged until that row is met.
 
 Each drawn cell has its own sign-off configuration, with one row on that
 cell alone:
@@ -88,8 +95,8 @@ The channel has no logic, because both clock phases and `rst` come from the
 system, so it has no OpenROAD flow and no logic fault. Two circuit faults are
 planted in bias, which stays schematic so that a patch to it still moves the
 channel rows: a cut start-up path (start-up row) and R_B with one of its two
-units left out (the channel gain row, the model's own gain row and the stack
-margin row, each at every corner). The layout fault, one input-pair finger
+units left out (the channel gain row and the model's own gain row, each at
+every corner, and the stack margin row once that row is met). The layout fault, one input-pair finger
 wired to the other side, is caught by amp_core's LVS.
 
 ## Getting started
