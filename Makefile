@@ -9,7 +9,7 @@ LAYOUTS := $(DRAWN:layout/%.tcl=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layouts layout-pictures sim crossings test tcltest signoff pending clean curves characteristics plots model
+.PHONY: all netlists layouts layout-pictures sim crossings test tcltest signoff pending clean curves characteristics plots model modeltest
 
 all: netlists layouts model
 
@@ -38,7 +38,6 @@ build/model/channel_tb.vvp: model/channel.sv model/channel_tb.sv
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ $^
 
-.PHONY: modeltest
 modeltest: model
 	vvp -n build/model/channel_tb.vvp
 

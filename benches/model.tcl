@@ -15,7 +15,6 @@ set supply [saiga::measure::Number $env(SIGNOFF_VDD) SIGNOFF_VDD]
 cd $env(SIGNOFF_DIR)
 
 set period 1e-6
-set edge 0.501e-6
 set bridge 2e-15
 set vm 0.6
 set sensor 500e-15
@@ -57,6 +56,19 @@ proc simulate {folder} {
             error "ngspice reported \"[string trim $line]\" in $log"
         }
     }
+    return $log
+}
+
+# Run a bench's post script on the run in folder, keep its output as
+# post.log there and return that log's path.
+proc post {folder script args} {
+    puts "running $script on $folder"
+    set output [exec env SIGNOFF_DIR=[file normalize $folder] \
+        tclsh [file join $::root $script] {*}$args 2>@ stderr]
+    set log [file join $folder post.log]
+    set handle [open $log w]
+    puts $handle $output
+    close $handle
     return $log
 }
 
@@ -123,23 +135,22 @@ set folder [file dirname [deck benches/noise.spice noise]]
 file delete [file join $folder cells.spice]
 file link -symbolic [file join $folder cells.spice] $netlist
 simulate $folder
-puts "folding the noise"
-set noiseLog [exec env SIGNOFF_DIR=[file normalize $folder] tclsh [file join $root benches/noise.tcl] 2>@ stderr]
-set handle [open [file join $folder post.log] w]
-puts $handle $noiseLog
-close $handle
-set density [saiga::measure::logged [file join $folder post.log] density_nv]
+set density [saiga::measure::logged [post $folder benches/noise.tcl] density_nv]
 
-# Read gain, residual offset and ripple from a short channel transient
-simulate [file dirname [deck benches/channel.spice channel]]
+# Read gain and residual offset from a short channel transient, as the
+# channel bench does
+set folder [file dirname [deck benches/channel.spice channel]]
+simulate $folder
+set log [post $folder benches/pair.tcl channel $amplitude 2.501e-6 offset_uv]
+set transistorGain [saiga::measure::logged $log gain_db]
+set offset [expr {1e-6 * [saiga::measure::logged $log offset_uv]}]
+
+# Read the ripple from the same transient
 foreach sign {1 -1} {
     set data [saiga::measure::wave::read channel/channel_$sign.txt]
-    lassign [saiga::measure::wave::vector $data vd] time vd
-    lassign [saiga::measure::wave::vector $data vo] - vo
-    set demodulated($sign) [saiga::measure::wave::average $time $vd 2.501e-6 $period 4]
+    lassign [saiga::measure::wave::vector $data vo] time vo
     set harmonic($sign) [saiga::measure::wave::harmonic $time $vo 2.501e-6 $period 4 1]
 }
-set transistors [saiga::measure::gain::extract $demodulated(1) $demodulated(-1) $amplitude]
 
 # Take the ripple from the part of the output that does not follow dC
 foreach part {cos sin} {
@@ -154,7 +165,7 @@ set parameters [dict create \
     cin $core(cin_low) \
     csensor $sensor \
     filter_pole $core(filter_corner) \
-    offset [dict get $transistors offset_in] \
+    offset $offset \
     ripple $ripple(amplitude) \
     ripple_phase $ripple(phase) \
     cubic $cubic \
@@ -197,11 +208,11 @@ puts [saiga::measure::figure amp_gain_db [expr {20 * log10(abs($core(dc_gain)))}
 puts [saiga::measure::figure pole_mhz [expr {1e-6 * $pole}]]
 puts [saiga::measure::figure cin_ff [expr {1e15 * $core(cin_low)}]]
 puts [saiga::measure::figure filter_pole_khz [expr {1e-3 * $core(filter_corner)}]]
-puts [saiga::measure::figure offset_uv [expr {1e6 * [dict get $transistors offset_in]}]]
+puts [saiga::measure::figure offset_uv [expr {1e6 * $offset}]]
 puts [saiga::measure::figure ripple_uv [expr {1e6 * $ripple(amplitude)}]]
 puts [saiga::measure::figure cubic_per_v2 $cubic]
 puts [saiga::measure::figure noise_nv $density]
-puts [saiga::measure::figure transistor_gain_db [dict get $transistors gain_db]]
+puts [saiga::measure::figure transistor_gain_db $transistorGain]
 puts [saiga::measure::figure gain_db [dict get $predicted gain_db]]
-puts [saiga::measure::figure gain_error_db [expr {[dict get $predicted gain_db] - [dict get $transistors gain_db]}]]
+puts [saiga::measure::figure gain_error_db [expr {[dict get $predicted gain_db] - $transistorGain}]]
 puts [saiga::measure::figure nonlinearity_pct [dict get $linearity worst_pct]]

@@ -5,7 +5,8 @@ lappend auto_path [file join $root scripts]
 package require saiga::measure 1.0
 package require csv
 
-lassign [list [file join $root build signoff] [file join $root doc characteristics.rst]] signoff output
+set signoff [file join $root build signoff]
+set output [file join $root doc characteristics.rst]
 if {[llength $argv] > 2} {
     puts stderr "usage: tclsh scripts/plots/characteristics.tcl ?signoff folder? ?output file?"
     exit 2
