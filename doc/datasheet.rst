@@ -13,9 +13,10 @@ low-pass with its pole near 10 kHz removes the amplifier's own offset and
 flicker noise, which the demodulator has moved to the chopping frequency. The
 amplifier input is never switched, and there is no trim.
 
-At tt the channel gain is 26.1 dB over Vsense / 2, the chopped input noise is
-8.6 nV/rtHz, the residual offset stays within 22 uV (mean plus or minus 3
-sigma) at every corner, and the channel draws 270 uA. The amplifier core
+In the CI sign-off run (``make signoff``), at tt the channel gain is 26.1 dB
+over Vsense / 2, the chopped input noise is 8.6 nV/rtHz, the residual offset
+stays within 22 uV (mean plus or minus 3 sigma) at every corner, and the
+channel draws 270 uA. The amplifier core
 and both choppers are drawn, and these figures simulate their extracted
 layouts. The section on electrical characteristics gives every figure with
 its corner spread and source.
