@@ -41,7 +41,7 @@ build/model/channel_tb.vvp: model/channel.sv model/channel_tb.sv
 modeltest: model
 	vvp -n build/model/channel_tb.vvp
 
-sim: netlists
+sim: netlists layouts
 	signoff sim signoff/channel.toml channel --corner tt
 
 # pictures of the drawn cells, committed under doc/

@@ -21,6 +21,17 @@ save @m.xdut.xamp.xms1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xamp.xms1.msky130_f
 save @m.xdut.xamp.xms2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xamp.xms2.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xamp.xmf1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xamp.xmf1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xamp.xmf2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xamp.xmf2.msky130_fd_pr__nfet_01v8[vdsat]
+
+* CMFB pair and tails, bias cascodes
+save @m.xdut.xamp.xme1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xamp.xme1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xamp.xme7.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xamp.xme7.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xamp.xme3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xme3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xamp.xme4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xme4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xbias.xm2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm2.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm4.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xm10.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm10.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat]
 tran 1n 6.6u 0 5n
 
 * margin of each stack device over whole clock periods
@@ -63,6 +74,38 @@ meas tran margin_mf2 min margin from=2.5u to=6.5u
 let worst = min(worst, margin_mf2)
 let stack_margin_mv = 1000*worst
 echo "stack_margin_mv = $&stack_margin_mv"
+
+* margin of the loop devices over the same periods
+let loop_worst = 10
+let margin = abs(@m.xdut.xamp.xme1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xme1.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran margin_me1 min margin from=2.5u to=6.5u
+let loop_worst = min(loop_worst, margin_me1)
+let margin = abs(@m.xdut.xamp.xme7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xme7.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran margin_me7 min margin from=2.5u to=6.5u
+let loop_worst = min(loop_worst, margin_me7)
+let margin = abs(@m.xdut.xamp.xme3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xme3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran margin_me3 min margin from=2.5u to=6.5u
+let loop_worst = min(loop_worst, margin_me3)
+let margin = abs(@m.xdut.xamp.xme4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xme4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran margin_me4 min margin from=2.5u to=6.5u
+let loop_worst = min(loop_worst, margin_me4)
+let margin = abs(@m.xdut.xbias.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xm2.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran margin_m2 min margin from=2.5u to=6.5u
+let loop_worst = min(loop_worst, margin_m2)
+let margin = abs(@m.xdut.xbias.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran margin_m4 min margin from=2.5u to=6.5u
+let loop_worst = min(loop_worst, margin_m4)
+let margin = abs(@m.xdut.xbias.xm10.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xm10.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran margin_m10 min margin from=2.5u to=6.5u
+let loop_worst = min(loop_worst, margin_m10)
+let margin = abs(@m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran margin_m5 min margin from=2.5u to=6.5u
+let loop_worst = min(loop_worst, margin_m5)
+let margin = abs(@m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran margin_m7 min margin from=2.5u to=6.5u
+let loop_worst = min(loop_worst, margin_m7)
+let loop_margin_mv = 1000*loop_worst
+echo "loop_margin_mv = $&loop_margin_mv"
 .endc
 
 .end

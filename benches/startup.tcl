@@ -42,3 +42,8 @@ if {$ready < 0} {
     set ready [expr {$ready - 1e6 * $rampEnd}]
 }
 puts [saiga::measure::figure ready_after_ramp_us $ready]
+
+# Compare ready with the bias cell's own current, because the amplifier's
+# current moves when ready releases the sense nodes
+set biasSettled [expr {[dict exists $times bias] ? 1e6 * [dict get $times bias] : 1000.0}]
+puts [saiga::measure::figure ready_after_settle_us [expr {$ready - $biasSettled}]]

@@ -76,6 +76,19 @@ the error is below 0.8 mV at every corner. A slow supply ramp can still
 assert ``ready`` before the supply is up, which the ``rst`` input now covers,
 because the system holds ``rst`` until the supply and every source are valid.
 
+That fix left ``ready`` rising before the bias cell's own current had settled
+into 1%: 2.44 us after the ramp against 4.57 us at tt, and 0.51 against
+2.32 us at ff_hot. The cause was the ready chain itself. The Schmitt trigger
+drew up to 14 uA of crowbar current while the delay node crossed its
+thresholds, and the 0.41 uA that charged the delay capacitor stopped only
+when ``ready`` rose, so the cell's current could not settle before ``ready``.
+The charging source is now W/L 0.42/16 (about 50 nA) into a 9.2 um square
+C3, and the trigger and the ready pull-up are starved by M35, M36 and M37 to
+about 60 nA each, so that no step of the ready chain leaves the 1% band. The
+bias cell now settles within 1.1 us of the ramp's end and ``ready`` rises 3.0
+to 6.3 us after it (``signoff sim signoff/channel.toml startup --corner C
+--schematic``). The rising edge of ``ready`` takes 0.4 us.
+
 Supply current ringing in the start-up bench
 --------------------------------------------
 
@@ -305,3 +318,46 @@ isolated. The fix needs a CMFB error amplifier with more gain at the same phase
 margin, or a sink share taken by the CMFB that is large enough to absorb the
 mismatch with less swing at ``vcmfb``, in amp_core's schematic and layout. The
 row stays in signoff/pending with its best figure, 37.6 mV.
+
+Common-mode loop without gain or headroom
+-----------------------------------------
+
+The stack margin's misses at ff_hot came from the CMFB error amplifier
+itself. Its LVT pair had its body at its own sources, so at ff_hot the drain
+(the sink-gate diode at 0.67 V) sat within a few millivolts of the pair's
+gate plus its threshold. The pair ran at 3 mV of Vds - Vdsat on average and in
+triode in several samples, where the loop's gain collapsed and the output
+common mode spread with a sigma of 20 mV. At ss_cold the tail cascodes ME2
+and ME8 had 33 mV. The pair's wells now sit at ``vdd``, whose back bias lifts
+its threshold by about 150 mV, and the tails are single devices, which gives
+the headroom back at ss_cold. Over 30 samples the pair keeps 151 mV or more,
+the tails 145 mV or more, and the output common mode spreads with a sigma of
+10.0 to 11.2 mV at the four corners (``signoff sim signoff/probes.toml
+headroom`` and an operating-point deck over the same draws). The common mode
+now follows ``vocm`` within 10 mV on average, about 19 mV lower than before at
+ff_hot, so RO1 and RO2 were set to 236 and 264 um to lift ``vocm`` back
+between the NMOS and PMOS cascodes, and R3 to 180 um to give the sinks a
+little more room.
+
+These attempts on the way were dropped:
+
+1. An undegenerated pair on one tail, with the fast sink path cut to one
+   unit and the slow path raised to 10 or 11 units: the common-mode sigma
+   fell to 7 mV, but the loop gain peaked near 125 kHz and its phase climbed
+   through the slow path's pole, so the phase margin read -1 (not judged) at
+   ff_hot and ss_hot.
+2. RDEG at a quarter of its length on the cascodeless tails: 54 to 56 deg of
+   phase margin at tt and ss_cold and -1 at the hot corners.
+3. The tail's reference M9 and its sink M12 as four units, two in series and
+   two in parallel: the sigma fell to 13 mV, but the composite devices shifted
+   the tail against the sinks by about 10 uA and the stack margin fell to
+   -21 mV at ff_hot.
+4. M9, M10 and M12 at twice their width and current: the phase margin fell
+   by about 10 deg at every corner, to 52.8 deg at ff_hot, so the references
+   stay single units.
+
+The bias cell's NMOS cascode M11 of the ``vbp`` line had 9 mV at ss_hot and
+was below zero in 9 of 30 samples, because ``vbpcas`` sits only 0.37 V above
+ground with slow PMOS devices at 85 C. M11 was removed. M12 is 4 um long, so
+its current moves by well under 1% with the 0.2 to 0.6 V that its drain now
+sees.

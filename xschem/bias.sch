@@ -67,7 +67,7 @@ C {lab_pin.sym} 1850 150 0 0 {name=l1055 lab=vss}
 T {R_B, 5.25 uA at tt} 1690 210 0 0 0.2 0.2 {}
 T {two units in parallel, each 2L plus one head} 1690 230 0 0 0.2 0.2 {}
 T {Beta multiplier, NMOS side (vbn, vbnc)} 40 360 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po.sym} 100 470 0 0 {name=R3 W=1.41 L=175 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 470 0 0 {name=R3 W=1.41 L=180 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 440 0 1 {name=l23 lab=vbnc}
 C {lab_pin.sym} 100 500 0 1 {name=l24 lab=vbn}
 C {lab_pin.sym} 80 470 0 0 {name=l25 lab=vss}
@@ -132,24 +132,15 @@ C {lab_pin.sym} 760 760 0 1 {name=l50 lab=vbp}
 C {lab_pin.sym} 760 820 0 1 {name=l51 lab=vbpcas}
 C {lab_pin.sym} 740 790 0 0 {name=l52 lab=vss}
 T {source Vsd = Vdsat + 0.1 V} 700 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1090 790 0 0 {name=M11 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1110 760 0 1 {name=l53 lab=vbpcas}
-C {lab_pin.sym} 1070 790 0 0 {name=l54 lab=vbnc}
-C {lab_pin.sym} 1110 820 0 1 {name=l55 lab=sink_pdiode}
-C {lab_pin.sym} 1110 790 0 1 {name=l56 lab=vss}
-T {unit NMOS cascode} 1030 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 790 0 0 {name=M12 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 760 0 1 {name=l57 lab=sink_pdiode}
+C {lab_pin.sym} 1440 760 0 1 {name=l57 lab=vbpcas}
 C {lab_pin.sym} 1400 790 0 0 {name=l58 lab=vbn}
 C {lab_pin.sym} 1440 820 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1440 790 0 1 {name=l60 lab=vss}
-T {unit NMOS sink} 1360 850 0 0 0.2 0.2 {}
+T {unit NMOS sink, uncascoded: L 4 um, and ss_hot leaves no room} 1360 850 0 0 0.2 0.2 {}
 T {Start-up} 40 1320 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1430 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -246,7 +237,7 @@ C {lab_pin.sym} 1070 1750 0 0 {name=l112 lab=vbn}
 C {lab_pin.sym} 1110 1780 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 1110 1750 0 1 {name=l114 lab=vss}
 T {half unit sink} 1030 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 1750 0 0 {name=M24 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1420 1750 0 0 {name=M24 L=16 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -254,7 +245,7 @@ C {lab_pin.sym} 1440 1720 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1400 1750 0 0 {name=l116 lab=vbp}
 C {lab_pin.sym} 1440 1780 0 1 {name=l117 lab=starve}
 C {lab_pin.sym} 1440 1750 0 1 {name=l118 lab=vdd}
-T {about I_U/40 into C3} 1360 1810 0 0 0.2 0.2 {}
+T {about 50 nA, under the settle band} 1360 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 1750 0 0 {name=M25 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -273,20 +264,20 @@ C {lab_pin.sym} 2060 1750 0 0 {name=l124 lab=detect}
 C {lab_pin.sym} 2100 1780 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 2100 1750 0 1 {name=l126 lab=vss}
 T {fast reset} 2020 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2410 1750 0 0 {name=C3 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2410 1750 0 0 {name=C3 model=cap_mim_m3_1 W=9.2 L=9.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2410 1720 0 1 {name=l127 lab=delay}
 C {lab_pin.sym} 2410 1780 0 1 {name=l128 lab=vss}
-T {several us with M24, so the bias settles before release} 2350 1810 0 0 0.2 0.2 {}
+T {3 to 6.3 us with M24, after the bias settles} 2350 1810 0 0 0.2 0.2 {}
 T {Schmitt trigger and output} 40 1960 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2070 0 0 {name=M27 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 2040 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 120 2040 0 1 {name=l129 lab=schmitt_vdd}
 C {lab_pin.sym} 80 2070 0 0 {name=l130 lab=delay}
 C {lab_pin.sym} 120 2100 0 1 {name=l131 lab=trigger_p}
 C {lab_pin.sym} 120 2070 0 1 {name=l132 lab=vdd}
-T {long, low crowbar} 40 2130 0 0 0.2 0.2 {}
+T {crowbar held by M35 and M37} 40 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 430 2070 0 0 {name=M28 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -302,7 +293,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 780 2040 0 1 {name=l137 lab=trigger_p}
 C {lab_pin.sym} 740 2070 0 0 {name=l138 lab=ready_n}
-C {lab_pin.sym} 780 2100 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 780 2100 0 1 {name=l139 lab=schmitt_vss}
 C {lab_pin.sym} 780 2070 0 1 {name=l140 lab=vdd}
 T {hysteresis} 700 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1090 2070 0 0 {name=M30 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -320,14 +311,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1440 2040 0 1 {name=l145 lab=trigger_n}
 C {lab_pin.sym} 1400 2070 0 0 {name=l146 lab=delay}
-C {lab_pin.sym} 1440 2100 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 1440 2100 0 1 {name=l147 lab=schmitt_vss}
 C {lab_pin.sym} 1440 2070 0 1 {name=l148 lab=vss}
-T {long, low crowbar} 1360 2130 0 0 0.2 0.2 {}
+T {crowbar held by M35 and M37} 1360 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 2070 0 0 {name=M32 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1770 2040 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 1770 2040 0 1 {name=l149 lab=schmitt_vdd}
 C {lab_pin.sym} 1730 2070 0 0 {name=l150 lab=ready_n}
 C {lab_pin.sym} 1770 2100 0 1 {name=l151 lab=trigger_n}
 C {lab_pin.sym} 1770 2070 0 1 {name=l152 lab=vss}
@@ -340,11 +331,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 2410 2070 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2430 2040 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 2430 2040 0 1 {name=l155 lab=ready_source}
 C {lab_pin.sym} 2390 2070 0 0 {name=l156 lab=ready_n}
 C {lab_pin.sym} 2430 2100 0 1 {name=l157 lab=ready}
 C {lab_pin.sym} 2430 2070 0 1 {name=l158 lab=vdd}
-T {drives 5 fF} 2350 2130 0 0 0.2 0.2 {}
+T {starved pull-up, 0.4 us edge} 2350 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2740 2070 0 0 {name=M34 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -472,3 +463,31 @@ C {lab_pin.sym} 80 3060 0 0 {name=l1050 lab=vgb}
 C {lab_pin.sym} 120 3090 0 1 {name=l1051 lab=vcmi}
 C {lab_pin.sym} 120 3060 0 1 {name=l1052 lab=vss}
 T {150 units of the amp_core bias device, weak inversion} 40 3120 0 0 0.2 0.2 {}
+T {Trigger and output supplies} 40 3200 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 3310 0 0 {name=M35 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 3280 0 1 {name=l2000 lab=vdd}
+C {lab_pin.sym} 80 3310 0 0 {name=l2001 lab=vbp}
+C {lab_pin.sym} 120 3340 0 1 {name=l2002 lab=schmitt_vdd}
+C {lab_pin.sym} 120 3310 0 1 {name=l2003 lab=vdd}
+T {starves the trigger, about 60 nA} 40 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 430 3310 0 0 {name=M36 L=16 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 450 3280 0 1 {name=l2004 lab=vdd}
+C {lab_pin.sym} 410 3310 0 0 {name=l2005 lab=vbp}
+C {lab_pin.sym} 450 3340 0 1 {name=l2006 lab=ready_source}
+C {lab_pin.sym} 450 3310 0 1 {name=l2007 lab=vdd}
+T {starves the ready pull-up, about 50 nA} 370 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 3310 0 0 {name=M37 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 780 3280 0 1 {name=l2008 lab=schmitt_vss}
+C {lab_pin.sym} 740 3310 0 0 {name=l2009 lab=vbn}
+C {lab_pin.sym} 780 3340 0 1 {name=l2010 lab=vss}
+C {lab_pin.sym} 780 3310 0 1 {name=l2011 lab=vss}
+T {starves the trigger, about 60 nA} 700 3370 0 0 0.2 0.2 {}
