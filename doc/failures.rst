@@ -227,6 +227,24 @@ via1 has its own metal1 pad. With nf above 1 and L below 0.26 um the kit's
 generator alternates the poly contacts, which broke the gate straps of the
 reset NAND, so those devices are drawn as single-finger groups.
 
+amp_core layout: divider strips of two lengths
+----------------------------------------------
+
+When RO1 became 236 um and RO2 264 um, the divider could no longer be drawn
+as one interleaved array, because the kit's generator gives every strip of an
+array the same length. The array now has twenty 23.6 um strips, ten for each
+resistor, and RO2 continues into one 28 um strip (ROT) in its own ring below.
+LVS adds the lengths of resistors in series, and both totals match exactly.
+
+amp_core layout: trunks over resistor bodies
+--------------------------------------------
+
+The ``vhi`` trunk dropped straight onto the far head of RO1, and the ``eta``
+trunk onto the far head of RDEG, so both crossed a resistor strip in metal3.
+Both trunks now run beside their resistor and enter the head in metal2 from
+the side. The four output trunks still cross the RL strips on their way to
+the NMOS cascodes.
+
 amp_core configuration: cells with no layout
 --------------------------------------------
 

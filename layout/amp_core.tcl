@@ -301,27 +301,26 @@ proc resistors {name size w l x y pattern} {
 puts "amp_core: placing the tail"
 
 # place the tail rows
-# The CMFB tails take the left end of each row and the replica tails the
-# right end.
+# The CMFB tails take the left end of the first row and the replica tails
+# the right ends.
 set y 200.0
 set mt1 [fingers [concat D [lrepeat 20 A] D] vdd {A {tc vbp:t}}]
 set mt2 [fingers [concat D [lrepeat 40 A] D] tc {A {ts vbpcas:t}}]
-set me17 [fingers {D A B B A D} vdd {A {eca vbp:t} B {ecb vbp:t}}]
+set me17 [fingers {D A B B A D} vdd {A {eta vbp:t} B {etb vbp:t}}]
 set mrt1 [fingers {D A A D} vdd {A {rtc vbp:t}}]
 set mo1 [fingers {D A D} vdd {A {oc vbp:t}}]
 set mrt2 [fingers {D A A D} rtc {A {tsr vbpcas:t}}]
 set mo2 [fingers {D A D} oc {A {vhi vbpcas:t}}]
 set t1a [row pfet_01v8 8 1 -23.64 $y vdd [list [list ME17 6 {*}$me17] [list MT1a 22 {*}$mt1] \
-    [list MRT1 4 {*}$mrt1]] {vdd 1.5 tc 4.0 eca 5.5 rtc 5.5 ecb 7.0}]
+    [list MRT1 4 {*}$mrt1]] {vdd 1.5 tc 4.0 eta 5.5 rtc 5.5 etb 7.0}]
 set y [expr {$y - 11.06}]
 set t1b [row pfet_01v8 8 1 -14.76 $y vdd [list [list MT1b 22 {*}$mt1] [list MO1 3 {*}$mo1]] \
     {vdd 1.5 tc 4.0 oc 5.5}]
 set y [expr {$y - 11.06}]
-set t2 [row pfet_01v8 8 0.5 -24.88 $y vdd [list {ME2a 1 {eca eta} {vbpcas:t}} {ME8a 1 {ecb etb} {vbpcas:t}} \
-    {ME8b 1 {etb ecb} {vbpcas:t}} {ME2b 1 {eta eca} {vbpcas:t}} [list MT2 42 {*}$mt2] \
+set t2 [row pfet_01v8 8 0.5 -17.16 $y vdd [list [list MT2 42 {*}$mt2] \
     [list MRT2 4 {*}$mrt2] [list MO2 3 {*}$mo2]] \
-    {vdd 0.6 tc 2.0 eta 2.0 oc 2.0 ts 3.4 etb 3.4 vhi 3.4 eca 4.8 rtc 4.8 ecb 6.2 tsr 6.2}]
-rect nwell -25.145 [dict get $t2 top] 25.235 [dict get $t1a y]
+    {vdd 0.6 tc 2.0 oc 2.0 ts 3.4 vhi 3.4 rtc 4.8 tsr 6.2}]
+rect nwell -23.905 [dict get $t2 top] 25.235 [dict get $t1a y]
 
 puts "amp_core: placing the input pair"
 
@@ -414,17 +413,20 @@ set mls [row pfet_01v8_lvt 12 0.35 21.72 $y xls \
 
 # place RSD and the divider
 set rsd [resistors RSD 1p41 1.41 15 30.0 150.0 {D A A A A A A A A A A D}]
-set ro [resistors RO 0p35 0.35 25 30.0 60.0 \
+# One array takes one strip length. RO1 is ten 23.6 um strips (236 um), and
+# RO2 is ten more plus the 28 um strip of ROT below the array (264 um).
+set ro [resistors RO 0p35 0.35 23.6 30.0 60.0 \
     {D A B B A A B B A A B B A A B B A A B B A D}]
+set ro_tail [resistors ROT 0p35 0.35 28 44.94 24.71 {D B D}]
 
 puts "amp_core: placing the common-mode feedback"
 
 # place the CMFB pair
 set y [dict get $p1 y]
-set me3 [row pfet_01v8_lvt 4 0.5 -24.4 $y eta \
-    [list [list ME3 4 {*}[fingers {D A A D} eta {A {ed1 cmi:t}}]]] {eta 1.0 ed1 3.0}]
-set me4 [row pfet_01v8_lvt 4 0.5 -18.3 $y etb \
-    [list [list ME4 4 {*}[fingers {D A A D} etb {A {vcmfb vocm:t}}]]] {etb 1.0 vcmfb 3.0}]
+set me3 [row pfet_01v8_lvt 4 0.5 -24.4 $y vdd \
+    [list [list ME3 4 {*}[fingers {D A A D} eta {A {ed1 cmi:t}}]]] {eta 1.0 vdd 2.0 ed1 3.0}]
+set me4 [row pfet_01v8_lvt 4 0.5 -18.3 $y vdd \
+    [list [list ME4 4 {*}[fingers {D A A D} etb {A {vcmfb vocm:t}}]]] {etb 1.0 vdd 2.0 vcmfb 3.0}]
 set rdeg [resistors RDEG 0p69 0.69 20 -25.58 130.0 {D A A D}]
 
 # place the CMFB loads
@@ -575,15 +577,24 @@ column 20.2 [list b:[at t1a rtc] b:[at t2 rtc]]
 wire2 20.7 [at t2 vhi] 23.61 [at t2 vhi]
 wire2 [at moh x1] [at moh vhi] 20.9 [at moh vhi]
 column 20.9 [list b:[at t2 vhi] b:[at moh vhi] r:95.0]
-rail 95.0 20.9 47.34
-column 47.34 [list r:95.0 s:[at ro bottom]]
+
+# enter RO1 from beside the divider
+# The head is at the bottom of the strip, so a trunk straight down from
+# the rail would cross the strip.
+rail 95.0 20.9 49.9
+via1 47.34 [at ro bottom]
+wire2 47.34 [at ro bottom] 49.9 [at ro bottom]
+column 49.9 [list r:95.0 b:[at ro bottom]]
+
+# continue RO2 into its tail strip
+column 46.51 [list s:[at ro bottom] s:[at ro_tail head]]
 
 # route vlo to MOL, MOS and RO2
 wire2 19.17 [at n1 vlo] 24.5 [at n1 vlo]
 wire2 24.5 [at ms1 vlo] 26.88 [at ms1 vlo]
-column 24.5 [list b:[at n1 vlo] b:[at ms1 vlo] r:[at ro bottom]]
-rail [at ro bottom] 24.5 46.51
-column 46.51 [list r:[at ro bottom] s:[at ro bottom]]
+column 24.5 [list b:[at n1 vlo] b:[at ms1 vlo] r:[at ro_tail bottom]]
+rail [at ro_tail bottom] 24.5 46.51
+column 46.51 [list r:[at ro_tail bottom] s:[at ro_tail bottom]]
 
 # feed MOL from vdd
 wire2 20.46 [at n1 vdd] 26.2 [at n1 vdd]
@@ -596,18 +607,24 @@ column -22.5 [list b:[at n1 lsn] b:[at ms1 lsn]]
 
 puts "amp_core: wiring the common-mode feedback"
 
-# join the CMFB tails
-column -23.0 [list b:[at t1a eca] b:[at t2 eca]]
+# feed eta from ME1 to ME3 and RDEG
+# The trunk runs outside RDEG and enters its head from the side, to keep
+# metal off the resistor body.
+wire2 -27.5 [at t1a eta] -23.07 [at t1a eta]
+wire2 -27.5 [at me3 eta] -23.83 [at me3 eta]
+via1 -23.5 [at rdeg bottom]
+wire2 -27.5 [at rdeg bottom] -23.5 [at rdeg bottom]
+column -27.5 [list b:[at t1a eta] b:[at me3 eta] b:[at rdeg bottom]]
 
-wire2 -20.0 [at t1a ecb] -19.2 [at t1a ecb]
-column -20.0 [list b:[at t1a ecb] b:[at t2 ecb]]
-
-# wire the degeneration
-column -23.5 [list b:[at t2 eta] b:[at me3 eta] s:[at rdeg bottom]]
-wire2 -21.59 [at t2 etb] -17.3 [at t2 etb]
-column -17.5 [list b:[at t2 etb] b:[at me4 etb] b:[at rdeg bottom]]
+# feed etb from ME7 to ME4 and RDEG
+wire2 -19.2 [at t1a etb] -17.5 [at t1a etb]
+column -17.5 [list b:[at t1a etb] b:[at me4 etb] b:[at rdeg bottom]]
 via1 -22.33 [at rdeg bottom]
 wire2 -22.33 [at rdeg bottom] -17.5 [at rdeg bottom]
+
+# tie the CMFB pair wells to vdd
+wire2 [at me3 x2] [at me3 vdd] [at me4 x1] [at me4 vdd]
+column -19.2 [list b:[at t1a vdd] b:[at me3 vdd]]
 
 # extend the cmi strap for its label
 rect m1 -26.0 [expr {[at me3 t] - 0.15}] -22.5 [expr {[at me3 t] + 0.15}]

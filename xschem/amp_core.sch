@@ -172,36 +172,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 1080 0 1 {name=l66 lab=vdd}
 C {lab_pin.sym} 80 1110 0 0 {name=l67 lab=vbp}
-C {lab_pin.sym} 120 1140 0 1 {name=l68 lab=eca}
+C {lab_pin.sym} 120 1140 0 1 {name=l68 lab=eta}
 C {lab_pin.sym} 120 1110 0 1 {name=l69 lab=vdd}
-T {CMFB tail, 2 units} 40 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 430 1110 0 0 {name=ME2 L=0.5 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 450 1080 0 1 {name=l70 lab=eca}
-C {lab_pin.sym} 410 1110 0 0 {name=l71 lab=vbpcas}
-C {lab_pin.sym} 450 1140 0 1 {name=l72 lab=eta}
-C {lab_pin.sym} 450 1110 0 1 {name=l73 lab=vdd}
-T {CMFB tail cascode} 370 1170 0 0 0.2 0.2 {}
+T {CMFB tail, 2 units, uncascoded for ss_cold} 40 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 1110 0 0 {name=ME7 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 780 1080 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 740 1110 0 0 {name=l75 lab=vbp}
-C {lab_pin.sym} 780 1140 0 1 {name=l76 lab=ecb}
+C {lab_pin.sym} 780 1140 0 1 {name=l76 lab=etb}
 C {lab_pin.sym} 780 1110 0 1 {name=l77 lab=vdd}
-T {CMFB tail, 2 units} 700 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1090 1110 0 0 {name=ME8 L=0.5 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1110 1080 0 1 {name=l78 lab=ecb}
-C {lab_pin.sym} 1070 1110 0 0 {name=l79 lab=vbpcas}
-C {lab_pin.sym} 1110 1140 0 1 {name=l80 lab=etb}
-C {lab_pin.sym} 1110 1110 0 1 {name=l81 lab=vdd}
-T {CMFB tail cascode} 1030 1170 0 0 0.2 0.2 {}
+T {matched to ME1} 700 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1420 1110 0 0 {name=RDEG W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1420 1140 0 1 {name=l82 lab=etb}
 C {lab_pin.sym} 1420 1080 0 1 {name=l83 lab=eta}
@@ -214,8 +196,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1770 1080 0 1 {name=l85 lab=eta}
 C {lab_pin.sym} 1730 1110 0 0 {name=l86 lab=cmi}
 C {lab_pin.sym} 1770 1140 0 1 {name=l87 lab=ed1}
-C {lab_pin.sym} 1770 1110 0 1 {name=l88 lab=eta}
-T {LVT senses the output CM at ss_cold} 1690 1170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1770 1110 0 1 {name=l88 lab=vdd}
+T {LVT for ss_cold, body at vdd for ff_hot} 1690 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1110 0 0 {name=ME4 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -223,7 +205,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2100 1080 0 1 {name=l89 lab=etb}
 C {lab_pin.sym} 2060 1110 0 0 {name=l90 lab=vocm}
 C {lab_pin.sym} 2100 1140 0 1 {name=l91 lab=vcmfb}
-C {lab_pin.sym} 2100 1110 0 1 {name=l92 lab=etb}
+C {lab_pin.sym} 2100 1110 0 1 {name=l92 lab=vdd}
 T {matched to ME3} 2020 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2410 1110 0 0 {name=ME5 L=4 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -289,16 +271,16 @@ C {lab_pin.sym} 1400 1430 0 0 {name=l118 lab=vbn}
 C {lab_pin.sym} 1440 1460 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1440 1430 0 1 {name=l120 lab=vss}
 T {unit sink} 1360 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1750 1430 0 0 {name=RO1 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1750 1430 0 0 {name=RO1 W=0.35 L=236 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1750 1460 0 1 {name=l121 lab=vocm}
 C {lab_pin.sym} 1750 1400 0 1 {name=l122 lab=vhi}
 C {lab_pin.sym} 1730 1430 0 0 {name=l123 lab=vss}
-T {CM reference near mid-window} 1690 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2080 1430 0 0 {name=RO2 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+T {CM reference 53% up the window} 1690 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 1430 0 0 {name=RO2 W=0.35 L=264 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 1460 0 1 {name=l124 lab=vlo}
 C {lab_pin.sym} 2080 1400 0 1 {name=l125 lab=vocm}
 C {lab_pin.sym} 2060 1430 0 0 {name=l126 lab=vss}
-T {slightly shorter, for ff_hot} 2020 1490 0 0 0.2 0.2 {}
+T {longer, lifts vocm off the NMOS cascodes} 2020 1490 0 0 0.2 0.2 {}
 T {Pair drain bias replica (vbpc)} 40 1640 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1750 0 0 {name=MRT1 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
