@@ -53,5 +53,6 @@ source [file join $::saiga::measure::here gain.tcl]
 source [file join $::saiga::measure::here settle.tcl]
 source [file join $::saiga::measure::here noise.tcl]
 source [file join $::saiga::measure::here fit.tcl]
+source [file join $::saiga::measure::here ripple.tcl]
 
 package provide saiga::measure 1.0

@@ -139,21 +139,7 @@ proc ::saiga::measure::wave::harmonic {scale values t0 period n k} {
         error "harmonic must be a whole number of at least 1, got \"$k\""
     }
 
-    # Check every sample, leaving a length mismatch to Cover
-    if {[llength $values] == [llength $scale]} {
-        set previous {}
-        set point 0
-        foreach time $scale value $values {
-            incr point
-            set time [::saiga::measure::Number $time "scale at point $point"]
-            ::saiga::measure::Number $value "value at point $point"
-            if {$previous ne {} && $time <= $previous} {
-                error "scale does not increase at point $point\
-                    ($time after $previous)"
-            }
-            set previous $time
-        }
-    }
+    Samples $scale $values
     set end [expr {$start + $n * $period}]
     Cover $scale $values $start $end [expr {1e-6 * $period}]
 
@@ -213,6 +199,26 @@ proc ::saiga::measure::wave::Spherical {x} {
         set odd [expr {(sin($x) - $x * cos($x)) / ($x * $x)}]
     }
     return [list $even $odd]
+}
+
+# Check that every sample is a plain number and that the scale increases.
+# A length mismatch is left to Cover, which names both lengths.
+proc ::saiga::measure::wave::Samples {scale values} {
+    if {[llength $values] != [llength $scale]} {
+        return
+    }
+    set previous {}
+    set point 0
+    foreach time $scale value $values {
+        incr point
+        set time [::saiga::measure::Number $time "scale at point $point"]
+        ::saiga::measure::Number $value "value at point $point"
+        if {$previous ne {} && $time <= $previous} {
+            error "scale does not increase at point $point\
+                ($time after $previous)"
+        }
+        set previous $time
+    }
 }
 
 # Check window arguments and return them as numbers.

@@ -184,6 +184,22 @@ foreach time [grid {0.0 4e-6} 12.5e-9] {
 }
 write sine.txt {time v(lag) v(lead)} $sineRows
 
+# Build two triangle ripples on a settling drift
+set ripplePoints {0.0 8e-6}
+for {set cycle 0} {$cycle < 8} {incr cycle} {
+    foreach offset {0.1e-6 0.6e-6} {
+        lappend ripplePoints [expr {$cycle * $period + $offset}]
+    }
+}
+set rippleRows {}
+foreach time [grid $ripplePoints 40e-9] {
+    set settling [expr {exp(-$time / 16.9e-6)}]
+    lappend rippleRows [list $time \
+        [expr {0.55 + 0.3e-3 * [triangle $time] + 0.5e-3 * $settling}] \
+        [expr {0.55 + 0.6e-3 * [triangle $time] - 1.0e-3 * $settling}]]
+}
+write ripple.txt {time v(small) v(large)} $rippleRows
+
 # Write the broken files
 set header [format " %-15s %-15s" time v(ramp)]
 set lines [lmap row [lrange $rampRows 0 11] {line $row}]
