@@ -6,7 +6,8 @@ saiga-chop channel gain and supply current
 
 .include benches/channel_drive.spice
 
-* LPF preset, differential part set per pass
+* both filter sections preset, differential part set per pass
+.ic v(xdut.xlpf.midp)={0.55+pdiff/2} v(xdut.xlpf.midn)={0.55-pdiff/2}
 .ic v(outp)={0.55+pdiff/2} v(outn)={0.55-pdiff/2}
 
 .control

@@ -6,6 +6,8 @@ saiga-chop one mismatch draw across the offset bench's polarities
 
 .include benches/channel_drive.spice
 
+* both filter sections preset
+.ic v(xdut.xlpf.midp)={0.55+pdiff/2} v(xdut.xlpf.midn)={0.55-pdiff/2}
 .ic v(outp)={0.55+pdiff/2} v(outn)={0.55-pdiff/2}
 
 .control
