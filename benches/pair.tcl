@@ -6,7 +6,8 @@ package require saiga::measure 1.0
 cd $env(SIGNOFF_DIR)
 
 # Read PREFIX_1.txt and PREFIX_-1.txt, named by the first argument. The
-# channel output is vd or vo; va and idd are used where a record has them.
+# channel output is vd or vo; va, idd and the ripple of vo are used where
+# a record has them.
 lassign $argv prefix vin start offset_figure
 set period 1e-6
 set edge 0.501e-6
@@ -22,6 +23,9 @@ foreach sign {1 -1} {
     if {[dict exists $data va]} {
         lassign [saiga::measure::wave::vector $data va] time values
         set amplifier($sign) [saiga::measure::demod::average $time $values $start $period $count $edge]
+    }
+    if {[dict exists $data vo]} {
+        lappend records {*}[saiga::measure::wave::vector $data vo]
     }
     if {[dict exists $data idd]} {
         lassign [saiga::measure::wave::vector $data idd] time values
@@ -39,4 +43,10 @@ if {[info exists amplifier]} {
 }
 if {[info exists current]} {
     puts [saiga::measure::figure idd_ua [expr {1e6 * ($current(1) + $current(-1)) / 2}]]
+}
+
+# take the worse polarity's ripple at the channel output
+if {[info exists records]} {
+    set ripple [saiga::measure::ripple::worst $start $period $count {*}$records]
+    puts [saiga::measure::figure ripple_mvpp [expr {1e3 * $ripple}]]
 }
