@@ -268,6 +268,27 @@ against 18.5 ns at 1 MHz. The bench now reads the gain and Cin at 100 Hz and
 the pole from the phase at 1 MHz, and the model agrees within 0.03 to 0.06 dB
 at the four corners (``signoff sim signoff/channel.toml model --corner C``).
 
+Second filter pole closer than the ladder allows
+------------------------------------------------
+
+The second filter section was first sized for poles at 10 kHz and 22 kHz with
+its resistor five times the first's. No capacitor values give that pair,
+because in a two-section RC ladder the pole ratio k obeys
+(1 + k)^2 / k >= 4 (1 + R1 / R2), so with R2 = 5 R1 the poles lie at least
+2.38 apart. The capacitors were set near that bound instead: 13 units of
+cap_mim_m3_1 30 x 30 on the first section and 2 on the second. The poles are
+9.68 and 22.90 kHz at tt and 7.98 and 18.84 kHz at ss_cold, and the 1 kHz loss
+is 0.080 dB at ss_cold (``signoff sim signoff/channel.toml lpf_ac --corner C``).
+
+Full-scale gain read before the filter settled
+----------------------------------------------
+
+The fullscale bench started from the static-clock operating point and read
+the channel output after 96.5 us, which is 5.7 filter time constants at tt
+and 4.6 at ss_cold, so it read 0.3% and 0.9% low. The bench now runs each
+polarity twice, as the channel bench does, with both filter sections preset
+from the first pass, which costs 26 us of simulated time in place of 201 us.
+
 Stack margin below 50 mV at ff_hot under mismatch
 -------------------------------------------------
 
