@@ -8,9 +8,10 @@ sensor's half-bridge in antiphase between ground and ``vm`` at the 1 MHz
 chopping clock, so a capacitance imbalance dC appears at the sense node as a
 square wave of 2 dC Vm / (2C0 + Cp + Cin) peak to peak. A fully differential
 telescopic cascode amplifier with resistive loads amplifies it, a
-transmission-gate demodulator on the same clock folds it back to DC, and an RC
-low-pass with its pole near 10 kHz removes the amplifier's own offset and
-flicker noise, which the demodulator has moved to the chopping frequency. The
+transmission-gate demodulator on the same clock folds it back to DC, and a
+two-section RC low-pass with poles near 10 kHz and 23 kHz removes the
+amplifier's own offset and flicker noise, which the demodulator has moved to
+the chopping frequency. The
 amplifier input is never switched, and there is no trim.
 
 In the CI sign-off run (``make signoff``), at tt the channel gain is 26.1 dB
@@ -78,11 +79,12 @@ the release the sense nodes are held by a bias network of about 1 Gohm, so
 their common mode needs no refresh.
 
 The demodulated output is valid within a few chopping periods of the release.
-The filtered output follows with the filter's time constant of 16 to 20 us,
-so allow 140 us for 0.1% settling. If a source arrives after ``rst`` has
-been released, the sense nodes recover through the bias network within a few
-milliseconds, and the gain read 20 us after the release differs by 0.08 dB or
-less from normal operation (power_order bench at ss_cold).
+The filtered output follows with the slower of the filter's two time
+constants, 16 to 20 us, so allow 160 us for 0.1% settling. If a source
+arrives after ``rst`` has been released, the sense nodes recover through the
+bias network within a few milliseconds, and the gain read 20 us after the
+release differs by 0.05 dB or less from normal operation (power_order bench
+at ss_cold).
 
 .. image:: startup.png
    :alt: Supply, ready, bias and amplifier currents, and the sense-node common
@@ -171,12 +173,13 @@ Loads
   adds to Cin.
 
 Next stage
-  ``outp`` and ``outn`` are the ends of a 33 pF MIM capacitor behind two
-  res_high_po resistors of about 240 kohm. The next stage must present a
-  differential DC resistance above 500 Mohm to keep the gain loss below 0.1%,
-  and at most 1 pF a side. A switched-capacitor input must sample through a
-  buffer, or with a sampling capacitor much smaller than the filter
-  capacitor, because the filter recharges it with a 16 us time constant.
+  ``outp`` and ``outn`` are the ends of a 3.6 pF MIM capacitor behind two
+  res_high_po chains of about 1.44 Mohm each (240 kohm, 23.7 pF across the
+  inner nodes, then 1.2 Mohm). The next stage must present a differential DC
+  resistance above 3 Gohm to keep the gain loss below 0.1%, and at most 1 pF
+  a side. A switched-capacitor input must sample through a buffer, or with a
+  sampling capacitor much smaller than 3.6 pF, because the second section
+  recharges it with a time constant of about 10 us.
 
 Real-number model
 -----------------

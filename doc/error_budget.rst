@@ -101,12 +101,17 @@ bias (common mode, rejected)          1 nV      0.14 nV
 chop_mod and the vm source            0.5 nV    0.79 nV and 0.09 nV
 chop_demod                            0.3 nV    0.02 nV
 lpf, at the amplifier output          (none)    0.22 nV
-lpf, filter resistors through gain    5 nV      4.50 nV
-Total                                 9 nV      8.58 nV (``density_nv``)
+lpf, first section through gain       5 nV      4.48 nV
+lpf, second section through gain      10 nV     10.06 nV
+Total                                 13.5 nV   13.22 nV (``density_nv``)
 ====================================  ========  ========================
 
-The total is 7.71 nV/rtHz at ss_cold and 8.99 nV/rtHz at ff_hot, inside the
-25 nV/rtHz limit and the 15 nV/rtHz stretch goal. The sense-node bias
+The second filter section's resistor is five units of the first's, so its
+share is about sqrt(5) times the first's. Ten units would add about 14 nV
+and lose the 15 nV/rtHz stretch goal. The total is 11.95 nV/rtHz at ss_cold,
+14.04 nV/rtHz at ff_hot and 13.88 nV/rtHz at ss_hot, inside the 25 nV/rtHz
+limit and the 15 nV/rtHz stretch goal (``signoff sim signoff/channel.toml
+noise --corner C --samples 0``). The sense-node bias
 network's share stays between 0.59 and 1.08 nV/rtHz over the four corners.
 
 Residual offset

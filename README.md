@@ -65,8 +65,8 @@ resistors and capacitors, ff_hot at 1.9 V and 85 C with low ones, and ss_hot
 at 1.7 V and 85 C with low ones. The supply current and the full-scale gain
 are bound at tt only. At ss_cold, `signoff sim signoff/channel.toml
 power_order --corner ss_cold` brings `vm`, the clock pair and `vcmi` up last
-in turn. Read 20 us after the reset's release, every order gives 25.96 dB,
-0.08 dB below the 26.04 dB that the same bench reads as the channel bench
+in turn. Read 20 us after the reset's release, every order gives 25.99 dB,
+0.05 dB below the 26.04 dB that the same bench reads as the channel bench
 does. The
 crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst).
 The stack margin misses its 50 mV at ff_hot in two of 30 samples, and stands
@@ -130,7 +130,7 @@ make test
 | `layout/` | Magic Tcl scripts that draw chop_mod, amp_core and chop_demod |
 | `crossings/` | The configurations that `make crossings` runs outside CI, with the extra corners |
 | `benches/` | ngspice decks, one per bench, and their Tcl post scripts |
-| `scripts/measure/` | The Tcl measurement package (averages, demodulation, gain and offset, settling, noise fold) |
+| `scripts/measure/` | The Tcl measurement package (averages, demodulation, gain and offset, settling, noise fold, ripple) |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list: `channel.toml` holds the specification's rows, `probes.toml` the rows that read schematic device probes, and each drawn cell has its own |
 | `tests/` | tcltest cases of the measurement package, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `model/` | The real-number SystemVerilog model of the channel, its testbench and the runner that the model bench drives |
