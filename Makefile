@@ -9,7 +9,7 @@ LAYOUTS := $(DRAWN:layout/%.tcl=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layouts layout-pictures sim crossings test tcltest signoff pending clean curves characteristics plots model modeltest
+.PHONY: all netlists layouts layout-pictures sim crossings cmfb-samples test tcltest signoff pending clean curves characteristics plots model modeltest
 
 all: netlists layouts model
 
@@ -61,6 +61,10 @@ plots: curves characteristics layout-pictures
 # each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: netlists layouts
 	tclsh scripts/crossings.tcl
+
+# CMFB phase margin over the ff_hot mismatch samples, outside CI
+cmfb-samples: netlists layouts
+	signoff sim crossings/cmfb_samples.toml cmfb_loop --corner ff_hot
 
 tcltest:
 	tclsh tests/all.tcl
