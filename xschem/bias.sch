@@ -132,7 +132,7 @@ C {lab_pin.sym} 760 760 0 1 {name=l50 lab=vbp}
 C {lab_pin.sym} 760 820 0 1 {name=l51 lab=vbpcas}
 C {lab_pin.sym} 740 790 0 0 {name=l52 lab=vss}
 T {source Vsd = Vdsat + 0.1 V} 700 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 790 0 0 {name=M12 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1420 790 0 0 {name=M12 L=4 W=7.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 1440 760 0 1 {name=l57 lab=vbpcas}
 C {lab_pin.sym} 1400 790 0 0 {name=l58 lab=vbn}
 C {lab_pin.sym} 1440 820 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1440 790 0 1 {name=l60 lab=vss}
-T {unit NMOS sink, uncascoded: L 4 um, and ss_hot leaves no room} 1360 850 0 0 0.2 0.2 {}
+T {unit sink, uncascoded for ss_hot, 2.5% narrow for its higher Vds} 1360 850 0 0 0.2 0.2 {}
 T {Start-up} 40 1320 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1430 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
