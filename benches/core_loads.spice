@@ -15,7 +15,8 @@ rclkb clkb_src clkb 200
 vrst rst_src 0 0
 rrst rst_src rst 1k
 
-xbias vdd 0 vcmi vbp vbpcas vbnc vbn vgb ready bias
+* normal mode, powered up
+xbias vdd 0 vcmi vbp vbpcas vbnc vbn vgb ready 0 0 bias
 xdemod vdd 0 clk clkb aoutp aoutn dmp dmn chop_demod
 xlpf dmp dmn outp outn 0 lpf
 

@@ -30,7 +30,7 @@ cdummy inn 0 500f
 cw_inp inp 0 8f
 cw_inn inn 0 8f
 
-xbias bias_supply 0 vcmi vbp vbpcas vbnc vbn vgb ready bias
+xbias bias_supply 0 vcmi vbp vbpcas vbnc vbn vgb ready 0 0 bias
 xamp amp_supply 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 xdemod vdd 0 clk clkb aoutp aoutn dmp dmn chop_demod
 xlpf dmp dmn outp outn 0 lpf

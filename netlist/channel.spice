@@ -12,8 +12,8 @@ xamp vdd vss inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready 
 xdemod vdd vss clk clkb aoutp aoutn dmp dmn chop_demod
 xlpf dmp dmn outp outn vss lpf
 
-* bias
-xbias vdd vss vcmi vbp vbpcas vbnc vbn vgb ready bias
+* bias, modes tied off until the channel pins exist
+xbias vdd vss vcmi vbp vbpcas vbnc vbn vgb ready vss vss bias
 
 * estimated wire loads of the cells still schematic
 cw_aoutp aoutp vss 25f

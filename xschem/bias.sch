@@ -14,6 +14,8 @@ C {opin.sym} -200 -120 0 0 {name=p7 lab=vbn}
 C {opin.sym} -200 -90 0 0 {name=p8 lab=ready}
 C {ipin.sym} -200 -60 0 0 {name=p9 lab=vcmi}
 C {opin.sym} -200 -30 0 0 {name=p10 lab=vgb}
+C {ipin.sym} -200 0 0 0 {name=p11 lab=lp}
+C {ipin.sym} -200 30 0 0 {name=p12 lab=pd}
 T {Beta multiplier, PMOS side} 40 40 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 150 0 0 {name=M1 L=0.35 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -146,7 +148,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 100 1430 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 1400 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 120 1400 0 1 {name=l72 lab=kick_supply}
 C {lab_pin.sym} 80 1430 0 0 {name=l73 lab=loop_gate}
 C {lab_pin.sym} 120 1460 0 1 {name=l74 lab=vbnc}
 C {lab_pin.sym} 120 1430 0 1 {name=l75 lab=vss}
@@ -155,7 +157,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 430 1430 0 0 {name=M16 L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 450 1400 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 450 1400 0 1 {name=l76 lab=kick_supply}
 C {lab_pin.sym} 410 1430 0 0 {name=l77 lab=kick_n}
 C {lab_pin.sym} 450 1460 0 1 {name=l78 lab=vbnc}
 C {lab_pin.sym} 450 1430 0 1 {name=l79 lab=vdd}
@@ -491,3 +493,113 @@ C {lab_pin.sym} 740 3310 0 0 {name=l2009 lab=vbn}
 C {lab_pin.sym} 780 3340 0 1 {name=l2010 lab=vss}
 C {lab_pin.sym} 780 3310 0 1 {name=l2011 lab=vss}
 T {starves the trigger, about 60 nA} 700 3370 0 0 0.2 0.2 {}
+T {Mode inputs} 40 3500 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 3610 0 0 {name=M40 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 780 3580 0 1 {name=l3009 lab=vdd}
+C {lab_pin.sym} 740 3610 0 0 {name=l3010 lab=pd}
+C {lab_pin.sym} 780 3640 0 1 {name=l3011 lab=pd_n}
+C {lab_pin.sym} 780 3610 0 1 {name=l3012 lab=vdd}
+T {pd_n for the PMOS clamps} 700 3670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1090 3610 0 0 {name=M41 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1110 3580 0 1 {name=l3013 lab=pd_n}
+C {lab_pin.sym} 1070 3610 0 0 {name=l3014 lab=pd}
+C {lab_pin.sym} 1110 3640 0 1 {name=l3015 lab=vss}
+C {lab_pin.sym} 1110 3610 0 1 {name=l3016 lab=vss}
+T {inverter} 1030 3670 0 0 0.2 0.2 {}
+T {Power-down} 40 5760 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 5870 0 0 {name=M49 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 5840 0 1 {name=l3145 lab=vdd}
+C {lab_pin.sym} 80 5870 0 0 {name=l3146 lab=pd}
+C {lab_pin.sym} 120 5900 0 1 {name=l3147 lab=kick_supply}
+C {lab_pin.sym} 120 5870 0 1 {name=l3148 lab=vdd}
+T {cuts the kick in power-down, long against leakage} 40 5930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 430 5870 0 0 {name=M50 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 450 5840 0 1 {name=l3149 lab=vdd}
+C {lab_pin.sym} 410 5870 0 0 {name=l3150 lab=pd_n}
+C {lab_pin.sym} 450 5900 0 1 {name=l3151 lab=loop_gate}
+C {lab_pin.sym} 450 5870 0 1 {name=l3152 lab=vdd}
+T {beta loop off} 370 5930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 5870 0 0 {name=M51 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 780 5840 0 1 {name=l3153 lab=vbnc}
+C {lab_pin.sym} 740 5870 0 0 {name=l3154 lab=pd}
+C {lab_pin.sym} 780 5900 0 1 {name=l3155 lab=vss}
+C {lab_pin.sym} 780 5870 0 1 {name=l3156 lab=vss}
+T {holds vbnc at vss} 700 5930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1090 5870 0 0 {name=M52 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1110 5840 0 1 {name=l3157 lab=vbn}
+C {lab_pin.sym} 1070 5870 0 0 {name=l3158 lab=pd}
+C {lab_pin.sym} 1110 5900 0 1 {name=l3159 lab=vss}
+C {lab_pin.sym} 1110 5870 0 1 {name=l3160 lab=vss}
+T {holds vbn at vss} 1030 5930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 5870 0 0 {name=M53 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1440 5840 0 1 {name=l3161 lab=vdd}
+C {lab_pin.sym} 1400 5870 0 0 {name=l3162 lab=pd_n}
+C {lab_pin.sym} 1440 5900 0 1 {name=l3163 lab=vbp}
+C {lab_pin.sym} 1440 5870 0 1 {name=l3164 lab=vdd}
+T {holds vbp at vdd} 1360 5930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 5870 0 0 {name=M54 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1770 5840 0 1 {name=l3165 lab=vdd}
+C {lab_pin.sym} 1730 5870 0 0 {name=l3166 lab=pd_n}
+C {lab_pin.sym} 1770 5900 0 1 {name=l3167 lab=vbpcas}
+C {lab_pin.sym} 1770 5870 0 1 {name=l3168 lab=vdd}
+T {holds vbpcas at vdd} 1690 5930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 5870 0 0 {name=M55 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2100 5840 0 1 {name=l3169 lab=vgb}
+C {lab_pin.sym} 2060 5870 0 0 {name=l3170 lab=pd}
+C {lab_pin.sym} 2100 5900 0 1 {name=l3171 lab=vss}
+C {lab_pin.sym} 2100 5870 0 1 {name=l3172 lab=vss}
+T {long, against leakage onto vgb} 2020 5930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2410 5870 0 0 {name=M56 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2430 5840 0 1 {name=l3173 lab=vdd}
+C {lab_pin.sym} 2390 5870 0 0 {name=l3174 lab=pd_n}
+C {lab_pin.sym} 2430 5900 0 1 {name=l3175 lab=idle}
+C {lab_pin.sym} 2430 5870 0 1 {name=l3176 lab=vdd}
+T {arms the kick for the wake-up} 2350 5930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 5870 0 0 {name=M57 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2760 5840 0 1 {name=l3177 lab=vdd}
+C {lab_pin.sym} 2720 5870 0 0 {name=l3178 lab=pd_n}
+C {lab_pin.sym} 2760 5900 0 1 {name=l3179 lab=detect}
+C {lab_pin.sym} 2760 5870 0 1 {name=l3180 lab=vdd}
+T {resets the delay} 2680 5930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 6170 0 0 {name=M58 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 6140 0 1 {name=l3181 lab=vdd}
+C {lab_pin.sym} 80 6170 0 0 {name=l3182 lab=pd_n}
+C {lab_pin.sym} 120 6200 0 1 {name=l3183 lab=ready_n}
+C {lab_pin.sym} 120 6170 0 1 {name=l3184 lab=vdd}
+T {holds ready low} 40 6230 0 0 0.2 0.2 {}

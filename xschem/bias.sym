@@ -35,5 +35,11 @@ T {vgb} 95 124 0 1 0.2 0.2 {}
 L 4 100 150 120 150 {}
 B 5 117.5 147.5 122.5 152.5 {name=ready dir=out}
 T {ready} 95 144 0 1 0.2 0.2 {}
+L 4 -100 30 -120 30 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=lp dir=in}
+T {lp} -95 24 0 0 0.2 0.2 {}
+L 4 -100 50 -120 50 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=pd dir=in}
+T {pd} -95 44 0 0 0.2 0.2 {}
 T {@symname} -40 185 0 0 0.25 0.25 {}
 T {@name} -40 -30 0 0 0.25 0.25 {}
