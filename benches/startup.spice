@@ -1,6 +1,6 @@
 saiga-chop bias start-up after a supply ramp
 
-.param start_level=0
+.param start_level=0 lp_level=0
 
 * gear integration, because trapezoidal steps ring in the currents of the supply-coupled capacitors
 .option method=gear
@@ -18,6 +18,10 @@ rclk clk_src clk 200
 vclkb clkb_src 0 0
 rclkb clkb_src clkb 200
 
+* low-power input, high from the start when lp_level is 1
+elp lp_src 0 vdd 0 {lp_level}
+rlp lp_src lp 1k
+
 * reset input, released
 vrst rst_src 0 0
 rrst rst_src rst 1k
@@ -30,7 +34,7 @@ cdummy inn 0 500f
 cw_inp inp 0 8f
 cw_inn inn 0 8f
 
-xbias bias_supply 0 vcmi vbp vbpcas vbnc vbn vgb ready 0 0 bias
+xbias bias_supply 0 vcmi vbp vbpcas vbnc vbn vgb ready lp 0 bias
 xamp amp_supply 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 xdemod vdd 0 clk clkb aoutp aoutn dmp dmn chop_demod
 xlpf dmp dmn outp outn 0 lpf
