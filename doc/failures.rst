@@ -361,3 +361,46 @@ was below zero in 9 of 30 samples, because ``vbpcas`` sits only 0.37 V above
 ground with slow PMOS devices at 85 C. M11 was removed. M12 is 4 um long, so
 its current moves by well under 1% with the 0.2 to 0.6 V that its drain now
 sees.
+
+Power-down current through the kick mirror
+------------------------------------------
+
+The first power-down cut the start-up supply of M15, M16 and M17 and held
+``idle`` at ``vdd`` so that the kick fires when ``pd`` falls. M17 then
+conducted backwards from ``idle`` into the cut supply, and M15, whose gate
+sits at ``vdd`` in power-down, passed that current on to the ``vbnc`` clamp.
+The bias cell drew 2.4 uA at tt with ``pd`` high. M17's source now stays on
+``vdd``, and only M15 and M16 take the switched supply. The supply switch
+M49 also leaked 124 nA at ff_hot as W/L 4/0.15, and is now W/L 1/1. The cell
+draws 0.18 to 0.41 nA in power-down at the four corners, in either mode and
+on a supply ramp with ``pd`` high (``signoff sim signoff/channel.toml
+bias_modes --corner C --schematic``).
+
+PMOS half of the R3 switch
+--------------------------
+
+The switch that shorts R3's low-power unit sits at ``vbn``, 0.6 to 0.7 V
+above the substrate. As a transmission gate of W 8 um LVT devices, its PMOS
+half (well at ``vdd``) measured 64 kohm at ss_cold and 5.7 kohm at ss_hot,
+so the NMOS half carried it alone. A standard nfet_01v8 of the same size
+measured 1.2 to 1.3% of R3 at ss_cold and ss_hot, and an nfet_01v8_lvt of
+W 20 um alone measures 0.19 to 0.40% at the four corners.
+
+Ready chain outside the settle band in low-power mode
+-----------------------------------------------------
+
+The ready chain's starved devices (M24, M35, M36 and M37) follow ``vbp`` and
+``vbn`` to about 0.6 of their normal current in low-power mode, while the
+bias cell's own current falls to 0.5. At ss_cold in normal mode the delay
+source (66 nA) and the Schmitt trigger's crowbar (45 nA) already moved the
+cell's current by 0.87%, so in low-power mode the chain left the 1% band
+while ``ready`` switched and ``ready_after_settle_us`` read 0.01 us. A
+parallel delay source switched in by ``lp`` kept the delay, but pushed the
+cell to the band's edge as well. Without it, ``ready`` rose up to 10.7 us
+after the ramp at ss_hot. The delay source and the ready pull-up are now two
+W/L 0.42/16 devices in series (about 26 nA at tt), and C5 joins C3 in normal
+mode only, so that the delay stays near its normal length with lp high. The
+chain now moves the cell's current by 0.72% or less in either mode, and
+``ready`` rises 3.5 to 5.4 us (normal) and 4.2 to 5.6 us (low power) after
+the bias settles (``signoff sim signoff/channel.toml startup --corner C
+--schematic``, with ``--at lp_level=1`` for low-power mode).
