@@ -24,6 +24,9 @@ save @m.xdut.xamp.xms2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xamp.xms2.msky130_f
 save @m.xdut.xamp.xmf1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xamp.xmf1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xamp.xmf2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xamp.xmf2.msky130_fd_pr__nfet_01v8[vdsat]
 
+* output common mode and the vgb precharge gap
+save aoutp aoutn xdut.cms xdut.xamp.vocm xdut.vgb
+
 * CMFB pair and tails, bias cascodes
 save @m.xdut.xamp.xme1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xamp.xme1.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xamp.xme7.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xamp.xme7.msky130_fd_pr__pfet_01v8[vdsat]
@@ -108,6 +111,16 @@ meas tran margin_m7 min margin from=2.5u to=6.5u
 let loop_worst = min(loop_worst, margin_m7)
 let loop_margin_mv = 1000*loop_worst
 echo "loop_margin_mv = $&loop_margin_mv"
+
+* output common-mode error and vocm above vgb, averaged over the same periods
+let cm_error = v(xdut.cms)-v(xdut.xamp.vocm)
+meas tran cm_error_avg avg cm_error from=2.5u to=6.5u
+let cm_error_mv = 1000*cm_error_avg
+echo "cm_error_mv = $&cm_error_mv"
+let precharge_gap = v(xdut.xamp.vocm)-v(xdut.vgb)
+meas tran precharge_gap_avg avg precharge_gap from=2.5u to=6.5u
+let precharge_gap_mv = 1000*precharge_gap_avg
+echo "precharge_gap_mv = $&precharge_gap_mv"
 .endc
 
 .end

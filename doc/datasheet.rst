@@ -79,8 +79,11 @@ the release the sense nodes are held by a bias network of about 1 Gohm, so
 their common mode needs no refresh.
 
 The demodulated output is valid within a few chopping periods of the release.
-The filtered output follows with the slower of the filter's two time
-constants, 16 to 20 us, so allow 160 us for 0.1% settling. If a source
+The filtered output follows the filter's two poles, 9.7 and 22.9 kHz at tt,
+8.0 and 18.8 kHz at ss_cold, 12.1 and 28.8 kHz at ff_hot and 12.5 and
+29.7 kHz at ss_hot (``signoff sim signoff/channel.toml lpf_ac --corner C``).
+The slower pole's time constant is 12.7 to 19.9 us, so allow 160 us for
+0.1% settling at ss_cold. If a source
 arrives after ``rst`` has been released, the sense nodes recover through the
 bias network within a few milliseconds, and the gain read 20 us after the
 release differs by 0.05 dB or less from normal operation (power_order bench

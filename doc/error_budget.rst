@@ -149,9 +149,36 @@ amp_core DC output offset
 
 The amplifier is DC coupled from the sense nodes, so its input offset times
 its gain of about 20 splits the two outputs, and the CMFB error moves both.
-In 8 samples at tt of an operating-point run on the schematic, the outputs
-split by up to 55 mV and their common mode sat 1 to 35 mV above its
-reference, with a sigma near 14 mV. The stack is closed against that
-excursion: over 30 samples with the full-scale signal every stack device
-keeps 54.4 mV or more at every corner (``signoff sim signoff/probes.toml
-headroom --corner C``).
+The CMFB error amplifier is a degenerated LVT pair with its wells at
+``vdd`` and cascodeless tails, so it stays saturated at every corner and its
+error (``cms`` minus ``vocm``) has a mean within 8 mV of zero and a sigma of
+13.2 to 14.3 mV over 30 samples at the four corners (``cm_error_mv`` of
+``signoff sim signoff/probes.toml headroom --corner C``, schematic). A large
+part of that sigma is the mismatch of the tail against the fixed sinks,
+which the loop absorbs through its DC transconductance (doc/failures.rst).
+
+The stack is closed against these excursions with the full-scale signal on a
+sense node that is not yet centred, the worst case of normal use. Over 30
+samples every stack device keeps 61.8 mV or more at tt, ss_cold and ss_hot,
+but two ff_hot samples read 44.2 and 44.3 mV against the 50 mV row, which
+stands open in signoff/pending (``signoff run signoff/probes.toml``). The
+CMFB pair, its tails and the bias cell's cascodes keep 135 mV or more in
+every sample (``loop_margin``).
+
+Common-mode loop
+----------------
+
+The loop's phase margin is 60.1 to 62.2 deg at the four corners on the
+extracted core, and 60.3 deg at the least over the 30 ff_hot mismatch
+samples (``make cmfb-samples``). Its DC loop gain is 51.5 to 59.0 dB
+(``signoff sim signoff/channel.toml cmfb_loop --corner C``).
+
+Output ripple
+-------------
+
+The demodulator moves the amplifier's own output offset to the chopping
+frequency, and the two filter poles (9.7 and 22.9 kHz at tt) attenuate it.
+The worst peak-to-peak ripple of the differential output over 30 samples is
+0.040 mV at tt, 0.027 mV at ss_cold, 0.061 mV at ff_hot and 0.064 mV at
+ss_hot against the 0.3 mV row (``ripple`` row of ``signoff run
+signoff/channel.toml``).

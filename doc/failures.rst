@@ -369,10 +369,11 @@ triode in several samples, where the loop's gain collapsed and the output
 common mode spread with a sigma of 20 mV. At ss_cold the tail cascodes ME2
 and ME8 had 33 mV. The pair's wells now sit at ``vdd``, whose back bias lifts
 its threshold by about 150 mV, and the tails are single devices, which gives
-the headroom back at ss_cold. Over 30 samples the pair keeps 151 mV or more,
-the tails 145 mV or more, and the output common mode spreads with a sigma of
-10.0 to 11.2 mV at the four corners (``signoff sim signoff/probes.toml
-headroom`` and an operating-point deck over the same draws). The common mode
+the headroom back at ss_cold. Over 30 samples the pair keeps 151 mV or more
+and the tails 145 mV or more, and the CMFB error (``cms`` minus ``vocm``)
+spreads with a sigma of 13.2 to 14.3 mV at the four corners, against 16 mV
+before (``cm_error_mv`` and ``loop_margin_mv`` of ``signoff sim
+signoff/probes.toml headroom --corner C``). The common mode
 now follows ``vocm`` within 10 mV on average, about 19 mV lower than before at
 ff_hot, so RO1 and RO2 were set to 236 and 264 um to lift ``vocm`` back
 between the NMOS and PMOS cascodes, and R3 to 180 um to give the sinks a
@@ -443,3 +444,55 @@ chain now moves the cell's current by 0.72% or less in either mode, and
 ``ready`` rises 3.5 to 5.4 us (normal) and 4.2 to 5.6 us (low power) after
 the bias settles (``signoff sim signoff/channel.toml startup --corner C
 --schematic``, with ``--at lp_level=1`` for low-power mode).
+
+Stack margin tail at ff_hot after the CMFB rebuild
+--------------------------------------------------
+
+With the rebuilt error amplifier the stack margin first held 51.9 mV or more
+over 30 samples at every corner. Every device that was added later (the
+second filter section, the bias cell's mode switches) draws new mismatch
+values for the devices after it, and with the draws of the present netlist
+two ff_hot samples fall below 50 mV: 44.2 mV (sample 5) and 44.3 mV
+(sample 1), while ss_cold, ss_hot and tt keep 61.8 mV or more (``signoff run
+signoff/probes.toml``). In sample 5 the
+output common mode sits 34 mV above ``vocm`` and the outputs split by 96 mV,
+so both the PMOS cascode of one side and the NMOS cascode of the other reach
+the edge. The margin over the 30 ff_hot samples has a mean of 67.0 mV and a
+sigma of 9.1 mV, so about 3 sigma of the common-mode and differential excursion
+does not fit the window at ff_hot. These attempts, each run on an edited
+copy of the schematic netlists with ``signoff sim signoff/probes.toml
+headroom`` and ``signoff sim signoff/channel.toml cmfb_loop --schematic``,
+did not close it:
+
+1. R_L at 48 um instead of 60 um, which lowers the gain by 1.9 dB: the
+   least margin rose from 21 to 35 mV in the draw then tested, but the sigma
+   of the cascode margins stayed at 17.6 mV, so the excursion does not scale
+   with the load.
+2. The CMFB pair ME3 and ME4 at four times the area: 39 mV, and the
+   common-mode sigma did not fall.
+3. RDEG at half length with three fast sink units in place of four: the
+   phase margin rose to 65 to 68 deg, but the common-mode sigma fell only
+   from 10.1 to 8.9 mV and its mean rose by 35 mV, which cost 28 mV of margin
+   at ff_hot.
+4. The tail reference M9, its cascode M10 and its sink M12 at twice their
+   width and current: the phase margin fell below 55 deg.
+5. M9 at W/L 20/2 in place of 8/1, four times its area at the same current
+   once its width is corrected for the longer channel: the spread of the
+   common mode fell by about a quarter, but its mean then moved by 37 mV
+   across the corners and the least margin at ff_hot was 40.1 mV (sample 5
+   again), because that sample's differential output offset, not its common
+   mode, decides it.
+
+The next step is the common-mode accuracy of about 7 mV sigma that the
+review asked for, which the attempts above show needs the tail's reference
+mismatch and the loop's DC gain to be improved together.
+
+vbp line sink at a higher drain voltage
+---------------------------------------
+
+With the NMOS cascode M11 removed, M12's drain sits at ``vbpcas`` (0.3 to
+0.6 V) instead of about 0.2 V, and its current rose by about 2.5% through
+channel-length modulation. The tail rose with it and the input capacitance
+read 550.04 fF at ss_cold against the 550 fF row. M12 is now 7.8 um wide
+instead of 8 um, which brings the current back and the input capacitance to
+545.1 fF (``signoff sim signoff/channel.toml amp_ac --corner ss_cold``).

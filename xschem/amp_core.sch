@@ -359,7 +359,7 @@ C {lab_pin.sym} 120 2040 0 1 {name=l158 lab=vgb}
 C {lab_pin.sym} 80 2070 0 0 {name=l159 lab=hold}
 C {lab_pin.sym} 120 2100 0 1 {name=l160 lab=vocm}
 C {lab_pin.sym} 120 2070 0 1 {name=l161 lab=vss}
-T {vocm sits within 30 mV of vgb, so vgb starts near its level} 40 2130 0 0 0.2 0.2 {}
+T {precharge from vocm, 36 to 101 mV above vgb} 40 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 430 2070 0 0 {name=MBP L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
