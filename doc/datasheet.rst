@@ -14,10 +14,10 @@ amplifier's own offset and flicker noise, which the demodulator has moved to
 the chopping frequency. The
 amplifier input is never switched, and there is no trim.
 
-In the CI sign-off run (``make signoff``), at tt the channel gain is 26.1 dB
-over Vsense / 2, the chopped input noise is 8.6 nV/rtHz, the residual offset
-stays within 22 uV (mean plus or minus 3 sigma) at every corner, and the
-channel draws 270 uA. The amplifier core
+In the CI sign-off run (``make signoff``), at tt the channel gain is 26.0 dB
+over Vsense / 2, the chopped input noise is 13.3 nV/rtHz, the residual offset
+stays within 20 uV (mean plus or minus 3 sigma) at every corner, and the
+channel draws 269 uA. The amplifier core
 and both choppers are drawn, and these figures simulate their extracted
 layouts. The section on electrical characteristics gives every figure with
 its corner spread and source.
@@ -73,8 +73,9 @@ Power-up and reset
 Raise ``rst`` with the supply and hold it until ``vdd``, ``vcmi``, ``vm`` and
 both clock phases are valid. While ``rst`` is high, and until the bias cell
 asserts its internal ``ready``, both sense nodes are held at ``vcmi``. Ready
-rises 0.5 to 4.2 us after the end of a 10 us supply ramp, and the bias
-currents settle within 6.4 us of it (startup bench, all four corners). After
+rises 3.7 to 7.0 us after the end of a 10 us supply ramp, 3.7 to 5.3 us
+after the bias cell's own current has settled, and every bias current is
+settled within 7.0 us of the ramp's end (startup bench, all four corners). After
 the release the sense nodes are held by a bias network of about 1 Gohm, so
 their common mode needs no refresh.
 

@@ -6,9 +6,9 @@ supply (1.7 to 1.9 V, -40 to 85 C). The bridge excitation is modulated at the
 1 MHz chopping clock, so the capacitance imbalance of the sensor's half-bridge
 appears at the sense node as a square wave. A fully differential telescopic
 cascode amplifier with resistive loads amplifies it, a transmission-gate
-demodulator on the same clock phases folds it back to DC, and a 10 kHz RC
-low-pass removes the amplifier's own offset and flicker noise, which the
-demodulator has moved to the chopping frequency. Because the modulation sits
+demodulator on the same clock phases folds it back to DC, and a two-section RC
+low-pass (poles near 10 and 23 kHz) removes the amplifier's own offset and
+flicker noise, which the demodulator has moved to the chopping frequency. Because the modulation sits
 in the sensor excitation, the amplifier input is never switched.
 
 ```
@@ -31,8 +31,8 @@ signoff's own table marks these rows as met on the schematic. Every figure
 comes from the `signoff run` of each configuration that `bash .ci/run` made
 on the commit that carries this table. To remake one, run `signoff sim
 signoff/channel.toml BENCH --corner C` with the bench named in the row. The
-stack margin reads device probes, which only the schematics carry, so it
-comes from signoff/probes.toml on the schematics. The model rows come from
+stack and cascode margins read device probes, which only the schematics
+carry, so they come from signoff/probes.toml on the schematics. The model rows come from
 the real-number model, whose parameters the model bench takes from block runs
 at the same corner. Noise is an estimate from .noise. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the same figures with their
@@ -40,24 +40,29 @@ spread over mismatch, and the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| Channel gain, +-2 fF (channel) | 22 to 28 dB | 26.09 dB | 26.03 dB | 25.75 dB | 25.86 dB |
-| Channel gain over 30 samples (offset) | 22 to 28 dB | 25.71 to 26.64 | 25.49 to 26.74 | 25.41 to 26.18 | 25.50 to 26.30 |
-| Channel gain, +-5 fF (fullscale) | 22 to 28 dB, tt | 26.07 dB | | | |
-| Model channel gain, +-2 fF (model, project row) | 22 to 28 dB | 26.12 dB | 26.06 dB | 25.78 dB | 25.91 dB |
-| Model gain minus transistor gain (model) | 0.5 dB | 0.034 dB | 0.028 dB | 0.033 dB | 0.055 dB |
-| Nonlinearity over +-5 fF, model (model, stretch) | 0.5% | 0.0071% | 0.0089% | 0.0183% | 0.0125% |
-| Chopped input noise (noise) | 25 nV/rtHz | 8.58 | 7.71 | 8.99 | 8.98 |
-| Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 17.1 uV | 19.8 uV | 17.7 uV | 21.5 uV |
-| Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 8.47 MHz | 7.76 MHz | 9.34 MHz | 9.37 MHz |
-| CMFB phase margin (cmfb_loop) | 55 deg | 64.5 deg | 65.2 deg | 60.5 deg | 63.7 deg |
-| Bias settled after a 10 us ramp (startup) | 10 us | 4.57 us | 6.40 us | 2.32 us | 4.15 us |
-| Ready after the end of the ramp (startup, project row) | 10 us | 2.44 us | 4.18 us | 0.51 us | 2.51 us |
-| Supply current (channel) | 300 uA at tt | 269.6 uA | 193.8 uA | 349.0 uA | 354.4 uA |
-| Input capacitance a side (amp_ac, project row) | 450 to 550 fF | 523 fF | 544 fF | 525 fF | 513 fF |
-| Least stack margin over 30 samples, schematic (headroom, project row) | 50 mV | 58.1 mV | 53.0 mV | **37.6 mV, pending** | 51.2 mV |
-| Sense-node common mode 10 us after the ramp (startup, project row) | 5 mV | -2.95 mV | -3.77 mV | -2.68 mV | -3.25 mV |
-| Sense-node operating point minus vcmi (sense_recovery, project row) | 10 mV | -0.23 mV | -0.34 mV | -0.47 mV | -0.65 mV |
-| Recovery of a step up / down to 1 mV (sense_recovery, project row) | 10 ms | 3.33 / 1.95 ms | 5.30 / 2.75 ms | 2.43 / 1.56 ms | 3.38 / 2.19 ms |
+| Channel gain, +-2 fF (channel) | 22 to 28 dB | 26.04 dB | 25.95 dB | 25.75 dB | 25.77 dB |
+| Channel gain over 30 samples (offset) | 22 to 28 dB | 25.34 to 26.65 | 25.01 to 26.73 | 25.22 to 26.19 | 25.22 to 26.25 |
+| Channel gain, +-5 fF (fullscale) | 22 to 28 dB, tt | 26.04 dB | | | |
+| Model channel gain, +-2 fF (model, project row) | 22 to 28 dB | 26.08 dB | 25.97 dB | 25.79 dB | 25.82 dB |
+| Model gain minus transistor gain (model) | 0.5 dB | 0.031 dB | 0.027 dB | 0.031 dB | 0.052 dB |
+| Nonlinearity over +-5 fF, model (model, stretch) | 0.5% | 0.0073% | 0.0091% | 0.0177% | 0.0123% |
+| Chopped input noise (noise) | 25 nV/rtHz | 13.29 | 12.03 | 14.07 | 14.04 |
+| Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 16.0 uV | 15.8 uV | 16.8 uV | 19.7 uV |
+| Output ripple, worst of 30 samples (offset, project row) | 0.3 mV pp | 0.040 mV | 0.027 mV | 0.061 mV | 0.064 mV |
+| Filter loss at 1 kHz (lpf_ac, project row) | 0.1 dB | 0.054 dB | 0.080 dB | 0.035 dB | 0.033 dB |
+| Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 8.37 MHz | 7.67 MHz | 9.19 MHz | 9.26 MHz |
+| CMFB phase margin (cmfb_loop) | 55 deg | 63.6 deg | 63.9 deg | 62.8 deg | 62.6 deg |
+| Bias settled after a 10 us ramp (startup) | 10 us | 6.12 us | 7.03 us | 4.15 us | 6.00 us |
+| Ready after the end of the ramp (startup, project row) | 10 us | 5.94 us | 7.05 us | 3.71 us | 5.90 us |
+| Ready after the bias cell's current settles (startup, project row) | 0 to 10 us | 5.32 us | 5.06 us | 3.70 us | 4.94 us |
+| Supply current (channel) | 300 uA at tt | 268.8 uA | 192.8 uA | 349.1 uA | 350.0 uA |
+| Input capacitance a side (amp_ac, project row) | 450 to 550 fF | 523 fF | 545 fF | 523 fF | 512 fF |
+| Least stack margin over 30 samples, schematic (headroom, project row) | 50 mV | 68.8 mV | 61.8 mV | **44.2 mV, pending** | 63.9 mV |
+| Stack margin without mismatch, schematic (headroom, project row) | 50 mV | 79.4 mV | 72.5 mV | 74.3 mV | 73.9 mV |
+| Least CMFB and bias cascode margin over 30 samples, schematic (headroom, project row) | 25 mV | 278 mV | 135 mV | 136 mV | 154 mV |
+| Sense-node common mode 10 us after the ramp (startup, project row) | 5 mV | -2.69 mV | -3.69 mV | -2.46 mV | -2.99 mV |
+| Sense-node operating point minus vcmi (sense_recovery, project row) | 10 mV | -0.23 mV | -0.34 mV | -0.47 mV | -0.66 mV |
+| Recovery of a step up / down to 1 mV (sense_recovery, project row) | 10 ms | 3.34 / 1.96 ms | 5.31 / 2.74 ms | 2.42 / 1.56 ms | 3.40 / 2.19 ms |
 | Bias network's noise share (noise, project row) | 1.5 nV/rtHz | 0.85 | 0.59 | 1.08 | 0.92 |
 
 The corners are tt at 1.8 V and 27 C, ss_cold at 1.7 V and -40 C with high
@@ -65,14 +70,20 @@ resistors and capacitors, ff_hot at 1.9 V and 85 C with low ones, and ss_hot
 at 1.7 V and 85 C with low ones. The supply current and the full-scale gain
 are bound at tt only. At ss_cold, `signoff sim signoff/channel.toml
 power_order --corner ss_cold` brings `vm`, the clock pair and `vcmi` up last
-in turn. Read 20 us after the reset's release, every order gives 25.99 dB,
-0.05 dB below the 26.04 dB that the same bench reads as the channel bench
+in turn. Read 20 us after the reset's release, every order gives 25.91 dB,
+0.05 dB below the 25.96 dB that the same bench reads as the channel bench
 does. The
 crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst).
-The stack margin misses its 50 mV at ff_hot in two of 30 samples, and stands
-in [signoff/pending](signoff/pending) with three recorded attempts in
-[doc/failures.rst](doc/failures.rst), together with the headroom fault that
-cannot be judged until that row is met.
+The stack margin misses its 50 mV at ff_hot in two of 30 samples (44.2 and
+44.3 mV), and stands in [signoff/pending](signoff/pending) with every
+recorded attempt in [doc/failures.rst](doc/failures.rst). The least CMFB
+phase margin over the 30 ff_hot mismatch samples is 60.3 deg (`make
+cmfb-samples`, about 25 s).
+
+The bias cell already carries its low-power and power-down inputs (`lp` and
+`pd`), built and tied off inside the channel. The channel has no `lp`,
+`pd` or `ready` pin yet, and amp_core has no low-power units, so neither
+mode can be used yet. Both are listed in signoff/pending.
 
 Each drawn cell has its own sign-off configuration, with one row on that
 cell alone:
@@ -80,8 +91,8 @@ cell alone:
 | Cell | Row | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
 | chop_mod (signoff/chop_mod.toml) | bridge-end settling to 1%, 20 ns | 1.72 ns | 2.13 ns | 1.70 ns | 2.44 ns |
-| amp_core (signoff/amp_core.toml) | bandwidth into the channel's load, 6 MHz | 8.47 MHz | 7.76 MHz | 9.34 MHz | 9.37 MHz |
-| chop_demod (signoff/chop_demod.toml) | injection at the filter output, abs(mean) + 3 sigma, 630 uV | 6.3 uV | 5.9 uV | 6.6 uV | 6.2 uV |
+| amp_core (signoff/amp_core.toml) | bandwidth into the channel's load, 6 MHz | 8.37 MHz | 7.67 MHz | 9.19 MHz | 9.26 MHz |
+| chop_demod (signoff/chop_demod.toml) | injection at the filter output, abs(mean) + 3 sigma, 630 uV | 7.0 uV | 6.9 uV | 6.9 uV | 7.1 uV |
 
 The layouts are drawn by the Magic Tcl scripts in layout/. amp_core is a
 first cut of 23,700 um2 with a sparse floorplan. Its input pair is a
@@ -96,7 +107,7 @@ system, so it has no OpenROAD flow and no logic fault. Two circuit faults are
 planted in bias, which stays schematic so that a patch to it still moves the
 channel rows: a cut start-up path (start-up row) and R_B with one of its two
 units left out (the channel gain row and the model's own gain row, each at
-every corner, and the stack margin row once that row is met). The layout fault, one input-pair finger
+every corner, and the stack margin row without mismatch). The layout fault, one input-pair finger
 wired to the other side, is caught by amp_core's LVS.
 
 ## Getting started
@@ -113,13 +124,21 @@ sign-off, and prints the open items:
 bash .ci/run
 ```
 
-After that, the main job (the whole channel at typical, with its gain and
-supply current) and the tests are:
+The main job is the whole channel at typical, with its gain and supply
+current. On a fresh clone `make sim` builds the netlists and the layouts
+first and takes about 30 s in all. The tests and the sign-off are `make
+test`:
 
 ```
 make sim
 make test
 ```
+
+On one 8-core machine, `bash .ci/run` took 899 s of wall time, package
+installation included, and 76 CPU minutes (74.3 user, 1.7 system), against
+the specification's aim of 30 minutes. The ripple row reads the offset
+bench's own transients and adds no simulated time, and the full-scale bench
+now simulates 26 us in place of 201 us.
 
 ## Layout of the project
 
@@ -134,7 +153,7 @@ make test
 | `signoff/` | The sign-off configurations, the locked limits and the pending list: `channel.toml` holds the specification's rows, `probes.toml` the rows that read schematic device probes, and each drawn cell has its own |
 | `tests/` | tcltest cases of the measurement package, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `model/` | The real-number SystemVerilog model of the channel, its testbench and the runner that the model bench drives |
-| `scripts/plots/` | Generators of the datasheet's curves (gnuplot), its table of characteristics and the layout pictures |
+| `scripts/plots/` | Generators of the datasheet's curves (gnuplot), its table of characteristics and the layout pictures; the picture script is the project's one Python file, because KLayout scripts only in Python and Ruby |
 | `doc/` | The datasheet, the error budget, the design review table, the crossing runs, the design failure notes, and the generated curves, table and layout pictures (`make plots`) |
 
 ## Channel pins
