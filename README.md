@@ -138,7 +138,9 @@ On one 8-core machine, `bash .ci/run` took 899 s of wall time, package
 installation included, and 76 CPU minutes (74.3 user, 1.7 system), against
 the specification's aim of 30 minutes. The ripple row reads the offset
 bench's own transients and adds no simulated time, and the full-scale bench
-now simulates 26 us in place of 201 us.
+now simulates 26 us in place of 201 us. The loop margin reads the stack
+margin's own transients, and the nominal stack margin and the filter's AC
+run add four short runs each, a few CPU seconds in all.
 
 ## Layout of the project
 
