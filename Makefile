@@ -1,6 +1,6 @@
 # saiga-chop build
 
-CELLS := chop_mod amp_core chop_demod lpf bias
+CELLS := chop_mod amp_core chop_demod lpf servo bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

@@ -8,6 +8,10 @@ vsense_n inn 0 dc 0.15 ac -0.5
 
 xamp vdd 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 
+* servo integrator held at its operating point, so that the reference
+* gain at 10 kHz is the core's own
+chold xservo.int 0 1
+
 .control
 ac dec 40 10k 1g
 let gain = db(v(aoutp)-v(aoutn))

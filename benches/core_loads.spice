@@ -20,6 +20,11 @@ xbias vdd 0 vcmi vbp vbpcas vbnc vbn vgb ready 0 0 bias
 xdemod vdd 0 clk clkb aoutp aoutn dmp dmn chop_demod
 xlpf dmp dmn outp outn 0 lpf
 
+* offset servo, its sense inputs behind the loop probe's sources
+vservo_p aoutp sensep dc 0 ac 0
+vservo_n aoutn sensen dc 0 ac 0
+xservo vdd 0 sensep sensen aoutp aoutn vbp vbnc vbn servo
+
 * loads and wire estimates as in the channel
 cload_ap aoutp 0 1p
 cload_an aoutn 0 1p

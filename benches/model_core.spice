@@ -9,6 +9,11 @@ emirror cm inn inp cm 1
 
 xamp vdd 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 
+* servo integrator hold, open until the operating point is known
+.param hold_ohm=1e15 hold_level=0
+rhold xservo.int held {hold_ohm}
+vhold held 0 dc {hold_level}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -17,6 +22,14 @@ set wr_vecnames
 op
 let cm_out = (v(aoutp)+v(aoutn))/2
 echo "output_cm = $&cm_out"
+
+* Hold the servo integrator at its operating point for the sweep and the
+* AC run, because below its unity-gain frequency the servo cancels the
+* core gain that the model needs.
+let level = v(xservo.int)
+alterparam hold_level = $&level
+alterparam hold_ohm = 1
+reset
 
 * static transfer over the sense-node swing
 dc vdiff -2m 2m 0.125m

@@ -12,6 +12,7 @@ set blocks {
     mod       {xmod.}
     demod     {xdemod.}
     lpf       {xlpf.}
+    servo     {xservo.}
 }
 
 # Classify every amp_core device by the nets it touches, because an

@@ -23,6 +23,7 @@ foreach sign {1 -1} {
     if {[dict exists $data va]} {
         lassign [saiga::measure::wave::vector $data va] time values
         set amplifier($sign) [saiga::measure::demod::average $time $values $start $period $count $edge]
+        set level($sign) [saiga::measure::wave::average $time $values $start $period $count]
     }
     if {[dict exists $data vo]} {
         lappend records {*}[saiga::measure::wave::vector $data vo]
@@ -40,6 +41,12 @@ puts [saiga::measure::figure $offset_figure [expr {1e6 * [dict get $result offse
 if {[info exists amplifier]} {
     set core [saiga::measure::gain::extract $amplifier(1) $amplifier(-1) $vin]
     puts [saiga::measure::figure amp_gain_db [dict get $core gain_db]]
+}
+# The signal averages out of the amplifier output over whole periods, and
+# the half-sum of the two polarities cancels what an un-centred sense node
+# leaves, so this is the offset that the servo leaves.
+if {[info exists level]} {
+    puts [saiga::measure::figure servo_residual_mv [expr {1e3 * ($level(1) + $level(-1)) / 2}]]
 }
 if {[info exists current]} {
     puts [saiga::measure::figure idd_ua [expr {1e6 * ($current(1) + $current(-1)) / 2}]]

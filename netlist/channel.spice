@@ -8,6 +8,9 @@ xmod clk clkb vm exc_a exc_b vss chop_mod
 * amplifier, CMFB sense tied to its input here
 xamp vdd vss inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 
+* offset servo, sensing and correcting at the amplifier outputs
+xservo vdd vss aoutp aoutn aoutp aoutn vbp vbnc vbn servo
+
 * demodulator and filter
 xdemod vdd vss clk clkb aoutp aoutn dmp dmn chop_demod
 xlpf dmp dmn outp outn vss lpf

@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 160 {}
+L 4 60 160 -60 160 {}
+L 4 -60 160 -60 -40 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=vdd dir=inout}
+T {vdd} -55 -26 0 0 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vss dir=inout}
+T {vss} -55 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=sensep dir=in}
+T {sensep} -55 14 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=sensen dir=in}
+T {sensen} -55 34 0 0 0.2 0.2 {}
+L 4 80 -20 60 -20 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=outp dir=out}
+T {outp} 55 -26 0 1 0.2 0.2 {}
+L 4 80 0 60 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=outn dir=out}
+T {outn} 55 -6 0 1 0.2 0.2 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=vbp dir=in}
+T {vbp} -55 54 0 0 0.2 0.2 {}
+L 4 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vbnc dir=in}
+T {vbnc} -55 74 0 0 0.2 0.2 {}
+L 4 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=vbn dir=in}
+T {vbn} -55 94 0 0 0.2 0.2 {}
+T {@symname} -40 -60 0 0 0.25 0.25 {}
+T {@name} -40 165 0 0 0.2 0.2 {}
