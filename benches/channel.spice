@@ -6,8 +6,7 @@ saiga-chop channel gain and supply current
 
 .include benches/channel_drive.spice
 
-* both filter sections preset, differential part set per pass
-.ic v(xdut.xlpf.midp)={0.55+pdiff/2} v(xdut.xlpf.midn)={0.55-pdiff/2}
+* filter preset, differential part set per pass
 .ic v(outp)={0.55+pdiff/2} v(outn)={0.55-pdiff/2}
 
 .control

@@ -19,18 +19,14 @@ cload_n inn 0 1p
 
 xdut vdd 0 clk clkb inp inn dmp dmn chop_demod
 
-* two-section filter as a bench load, at the lpf cell's typical values
-rf1_p dmp midp 240k
-rf1_n dmn midn 240k
-cf1 midp midn 23.7p
-rf2_p midp outp 1.2meg
-rf2_n midn outn 1.2meg
-cf2 outp outn 3.65p
+* filter as a bench load, at the lpf cell's typical values
+rf_p dmp outp 240k
+rf_n dmn outn 240k
+cf outp outn 32.7p
 cout_p outp 0 1p
 cout_n outn 0 1p
 
-* both filter sections preset, differential part set per pass
-.ic v(midp)={vocm+preset/2} v(midn)={vocm-preset/2}
+* filter preset, differential part set per pass
 .ic v(outp)={vocm+preset/2} v(outn)={vocm-preset/2}
 
 * differential demodulator output

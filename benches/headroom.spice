@@ -6,8 +6,7 @@ saiga-chop stack headroom, schematic device probes
 
 .include benches/channel_drive.spice
 
-* both filter sections preset
-.ic v(xdut.xlpf.midp)=0.55 v(xdut.xlpf.midn)=0.55
+* filter preset
 .ic v(outp)=0.55 v(outn)=0.55
 
 .control

@@ -24,20 +24,12 @@ let corner_khz = 1e-3*corner
 echo "band_loss_db = $&loss_1k"
 echo "corner_khz = $&corner_khz"
 
-* Fit 1/H = 1 + b s + a s^2 at 2 kHz, where the resistors' own
-* capacitance does not show, and take the two poles from it.
-let inverse_real = real(1/response)
+* Take the pole from 1/H = 1 + s/wp at 2 kHz, where the resistors' own
+* capacitance does not show.
 let inverse_imag = imag(1/response)
-meas ac fit_real find inverse_real at=2k
 meas ac fit_imag find inverse_imag at=2k
-let omega = 2*pi*2e3
-let a = (1-fit_real)/omega^2
-let b = fit_imag/omega
-let root = sqrt(b^2-4*a)
-let pole1_khz = 1e-3*(b-root)/(2*a)/(2*pi)
-let pole2_khz = 1e-3*(b+root)/(2*a)/(2*pi)
-echo "pole1_khz = $&pole1_khz"
-echo "pole2_khz = $&pole2_khz"
+let pole_khz = 2/fit_imag
+echo "pole_khz = $&pole_khz"
 
 * attenuation at the two chopping frequencies
 meas ac loss_1meg find loss at=1meg

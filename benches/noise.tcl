@@ -173,53 +173,37 @@ foreach block [array names power] {
     set share($block) [expr {sqrt($power($block))}]
 }
 
-# List the filter's resistors by section, the first being those on the
-# lpf input ports, so that a resistor missing from the noise record fails
-set sections [dict create]
+# List the filter's resistors, so that one missing from the noise record fails
+set filterResistors {}
 set inside 0
 foreach line [split $text \n] {
     if {[regexp -nocase {^\.subckt\s+lpf\s} $line]} {
         set inside 1
     } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
         set inside 0
-    } elseif {$inside && [regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s.*res_high_po} $line -> device first second]} {
-        set section [expr {[string tolower $first] in {inp inn}
-            || [string tolower $second] in {inp inn} ? "first" : "second"}]
-        dict lappend sections $section [string tolower $device]
+    } elseif {$inside && [regexp -nocase {^(x\S+)\s.*res_high_po} $line -> device]} {
+        lappend filterResistors [string tolower $device]
     }
 }
-foreach section {first second} {
-    if {![dict exists $sections $section]} {
-        error "the lpf subcircuit in cells.spice has no resistor in its $section section"
-    }
+if {![llength $filterResistors]} {
+    error "the lpf subcircuit in cells.spice has no resistor"
 }
 
 # refer the filter resistors through the channel gain
 puts "reading noise_filter.txt"
 set filterRecord [saiga::measure::wave::read noise_filter.txt]
+foreach device $filterResistors {
+    if {![dict exists $filterRecord onoise_r.xlpf.$device.rbody]} {
+        error "noise_filter.txt has no onoise_r.xlpf.$device.rbody, the lpf resistor $device made no noise"
+    }
+}
 set filter [block_densities $filterRecord 0]
 set settling [expr {1 - 4 / (2 * acos(-1) * $scalar(bandwidth_hz) * $period)}]
 set channelGain [expr {10 ** ($scalar(core_gain_db) / 20) * $settling}]
 set share(filter) [saiga::measure::noise::refer [dict get $filter lpf] $channelGain]
 
-# refer each section's resistors alike
-dict for {section devices} $sections {
-    set sum 0.0
-    foreach device $devices {
-        set name onoise_r.xlpf.$device.rbody
-        if {![dict exists $filterRecord $name]} {
-            error "noise_filter.txt has no $name, the lpf resistor $device made no noise"
-        }
-        set sum [expr {$sum + [lindex [dict get $filterRecord $name] 0] ** 2}]
-    }
-    set sectionShare($section) [saiga::measure::noise::refer [expr {sqrt($sum)}] $channelGain]
-}
-
 set density [saiga::measure::noise::rss [dict create core $share(total) filter $share(filter)]]
 puts [saiga::measure::figure density_nv [expr {1e9 * $density}]]
-foreach section {first second} {
-    puts [saiga::measure::figure filter_${section}_nv [expr {1e9 * $sectionShare($section)}]]
-}
 foreach block [lsort [array names share]] {
     if {$block ne "total"} {
         puts [saiga::measure::figure share_${block}_nv [expr {1e9 * $share($block)}]]

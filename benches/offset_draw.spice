@@ -6,8 +6,7 @@ saiga-chop one mismatch draw across the offset bench's polarities
 
 .include benches/channel_drive.spice
 
-* both filter sections preset
-.ic v(xdut.xlpf.midp)={0.55+pdiff/2} v(xdut.xlpf.midn)={0.55-pdiff/2}
+* filter preset
 .ic v(outp)={0.55+pdiff/2} v(outn)={0.55-pdiff/2}
 
 .control

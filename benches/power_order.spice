@@ -38,8 +38,7 @@ cload_an aoutn 0 1p
 cload_op outp 0 1p
 cload_on outn 0 1p
 
-* both filter sections preset, used by the reference only
-.ic v(xdut.xlpf.midp)={pcm+pdiff/2} v(xdut.xlpf.midn)={pcm-pdiff/2}
+* filter preset, used by the reference only
 .ic v(outp)={pcm+pdiff/2} v(outn)={pcm-pdiff/2}
 
 .option method=gear

@@ -61,7 +61,7 @@ test ripple-5 {three periods} -body {
 } -match near -result {0.24e-3 1e-6}
 
 # Read signals built in memory
-test ripple-6 {both filter time constants settling at once} -body {
+test ripple-6 {a slow and a fast drift settling at once} -body {
     lassign [drifting 0.24e-3 {1.0e-3 16.9e-6 -0.5e-3 7.2e-6}] time values
     saiga::measure::ripple::peak $time $values 2.5e-6 1e-6 4
 } -match near -result {0.24e-3 2e-6}
