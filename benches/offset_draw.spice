@@ -13,6 +13,9 @@ saiga-chop one mismatch draw across the offset bench's polarities
 * follow the channel deck's alterparam and reset steps, which the offset
 * bench runs with mismatch, with operating points in place of its
 * transients; device probes name schematic devices
+alterparam dcap = 0
+reset
+op
 foreach sign 1 -1
   let bridge = $sign*2e-15
   alterparam dcap = $&bridge
