@@ -6,14 +6,16 @@ saiga-chop one mismatch draw across the offset bench's polarities
 
 .include benches/channel_drive.spice
 
-* both filter sections preset
-.ic v(xdut.xlpf.midp)={0.55+pdiff/2} v(xdut.xlpf.midn)={0.55-pdiff/2}
+* filter preset
 .ic v(outp)={0.55+pdiff/2} v(outn)={0.55-pdiff/2}
 
 .control
 * follow the channel deck's alterparam and reset steps, which the offset
 * bench runs with mismatch, with operating points in place of its
 * transients; device probes name schematic devices
+alterparam dcap = 0
+reset
+op
 foreach sign 1 -1
   let bridge = $sign*2e-15
   alterparam dcap = $&bridge
