@@ -11,6 +11,10 @@ xamp vdd 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready am
 
 * servo integrator hold, open until the operating point is known
 .param hold_ohm=1e15 hold_level=0
+
+* With the integrator held, some sweep points at ff_hot need more than
+* the default 50 Newton iterations.
+.options itl2=200
 rhold xservo.int held {hold_ohm}
 vhold held 0 dc {hold_level}
 
