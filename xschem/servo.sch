@@ -248,63 +248,68 @@ C {lab_pin.sym} 1440 1720 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 1400 1750 0 0 {name=l108 lab=vref}
 C {lab_pin.sym} 1440 1780 0 1 {name=l109 lab=mr4}
 C {lab_pin.sym} 1440 1750 0 1 {name=l110 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 1750 0 0 {name=MCR L=10 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1770 1720 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 1730 1750 0 0 {name=l112 lab=vref}
+C {lab_pin.sym} 1770 1780 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 1770 1750 0 1 {name=l114 lab=vdd}
+T {filters the stack noise off MCP2 at fchop} 1690 1810 0 0 0.2 0.2 {}
 T {Correcting stage} 40 1960 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2070 0 0 {name=MCT1 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 2070 0 0 {name=MCT L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 2040 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 80 2070 0 0 {name=l112 lab=vbp}
-C {lab_pin.sym} 120 2100 0 1 {name=l113 lab=corr_p}
-C {lab_pin.sym} 120 2070 0 1 {name=l114 lab=vdd}
-T {one unit of the stack tail} 40 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 430 2070 0 0 {name=MCT2 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 450 2040 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 410 2070 0 0 {name=l116 lab=vbp}
-C {lab_pin.sym} 450 2100 0 1 {name=l117 lab=corr_n}
-C {lab_pin.sym} 450 2070 0 1 {name=l118 lab=vdd}
-T {matched to MCT1} 370 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 760 2070 0 0 {name=RDEG W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 760 2040 0 1 {name=l119 lab=corr_p}
-C {lab_pin.sym} 760 2100 0 1 {name=l120 lab=corr_n}
-C {lab_pin.sym} 740 2070 0 0 {name=l121 lab=vss}
-T {degeneration between the split tails} 700 2130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 2040 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 80 2070 0 0 {name=l116 lab=vbp}
+C {lab_pin.sym} 120 2100 0 1 {name=l117 lab=corr_tail}
+C {lab_pin.sym} 120 2070 0 1 {name=l118 lab=vdd}
+T {two units of the stack tail, one node so its noise is common mode} 40 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 430 2070 0 0 {name=RDP W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 430 2040 0 1 {name=l119 lab=corr_tail}
+C {lab_pin.sym} 430 2100 0 1 {name=l120 lab=corr_p}
+C {lab_pin.sym} 410 2070 0 0 {name=l121 lab=vss}
+T {degeneration, 23 kohm a side} 370 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 760 2070 0 0 {name=RDN W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 760 2040 0 1 {name=l122 lab=corr_tail}
+C {lab_pin.sym} 760 2100 0 1 {name=l123 lab=corr_n}
+C {lab_pin.sym} 740 2070 0 0 {name=l124 lab=vss}
+T {matched to RDP} 700 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1090 2070 0 0 {name=MCP1 L=2 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1110 2040 0 1 {name=l122 lab=corr_p}
-C {lab_pin.sym} 1070 2070 0 0 {name=l123 lab=int}
-C {lab_pin.sym} 1110 2100 0 1 {name=l124 lab=outp}
-C {lab_pin.sym} 1110 2070 0 1 {name=l125 lab=corr_p}
+C {lab_pin.sym} 1110 2040 0 1 {name=l125 lab=corr_p}
+C {lab_pin.sym} 1070 2070 0 0 {name=l126 lab=int}
+C {lab_pin.sym} 1110 2100 0 1 {name=l127 lab=outp}
+C {lab_pin.sym} 1110 2070 0 1 {name=l128 lab=corr_p}
 T {LVT for headroom, L 2 um for output resistance} 1030 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 2070 0 0 {name=MCP2 L=2 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 2040 0 1 {name=l126 lab=corr_n}
-C {lab_pin.sym} 1400 2070 0 0 {name=l127 lab=vref}
-C {lab_pin.sym} 1440 2100 0 1 {name=l128 lab=outn}
-C {lab_pin.sym} 1440 2070 0 1 {name=l129 lab=corr_n}
+C {lab_pin.sym} 1440 2040 0 1 {name=l129 lab=corr_n}
+C {lab_pin.sym} 1400 2070 0 0 {name=l130 lab=vref}
+C {lab_pin.sym} 1440 2100 0 1 {name=l131 lab=outn}
+C {lab_pin.sym} 1440 2070 0 1 {name=l132 lab=corr_n}
 T {matched to MCP1} 1360 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 2070 0 0 {name=MCS1 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1770 2040 0 1 {name=l130 lab=outp}
-C {lab_pin.sym} 1730 2070 0 0 {name=l131 lab=vbn}
-C {lab_pin.sym} 1770 2100 0 1 {name=l132 lab=vss}
-C {lab_pin.sym} 1770 2070 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 1770 2040 0 1 {name=l133 lab=outp}
+C {lab_pin.sym} 1730 2070 0 0 {name=l134 lab=vbn}
+C {lab_pin.sym} 1770 2100 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 1770 2070 0 1 {name=l136 lab=vss}
 T {one sink unit returns the tail current} 1690 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 2070 0 0 {name=MCS2 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2100 2040 0 1 {name=l134 lab=outn}
-C {lab_pin.sym} 2060 2070 0 0 {name=l135 lab=vbn}
-C {lab_pin.sym} 2100 2100 0 1 {name=l136 lab=vss}
-C {lab_pin.sym} 2100 2070 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 2100 2040 0 1 {name=l137 lab=outn}
+C {lab_pin.sym} 2060 2070 0 0 {name=l138 lab=vbn}
+C {lab_pin.sym} 2100 2100 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 2100 2070 0 1 {name=l140 lab=vss}
 T {matched to MCS1} 2020 2130 0 0 0.2 0.2 {}
