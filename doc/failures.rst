@@ -496,3 +496,70 @@ channel-length modulation. The tail rose with it and the input capacitance
 read 550.04 fF at ss_cold against the 550 fF row. M12 is now 7.8 um wide
 instead of 8 um, which brings the current back and the input capacitance to
 545.1 fF (``signoff sim signoff/channel.toml amp_ac --corner ss_cold``).
+
+Second filter section in place of an offset servo
+-------------------------------------------------
+
+The channel's output ripple is the amplifier's own output offset (sigma near
+19 mV over 30 samples) chopped by the demodulator. A second RC section of
+five R1 units and 3.6 pF bounded it to 0.064 mV, but its resistors put 10.1
+of the 13.2 nV/rtHz at tt and took about 12,000 um2. The offset is now
+removed where it arises, by the offset servo, and lpf is back to one section
+(8.8 nV/rtHz at tt with the servo, ``signoff sim signoff/channel.toml noise
+--corner tt``).
+
+Servo sensing pair without headroom at ss_cold
+----------------------------------------------
+
+The first servo cut sensed the outputs with a pfet_01v8 pair in weak
+inversion. At ss_cold the outputs sit at 0.65 V and the pair needs about
+1.0 V of gate drive even at nanoamperes, so its tail source had 44 mV left at
+1.7 V and the operating point failed. The sensing pair is now nfet_01v8,
+which also has the smaller mismatch (3.4 against 5.9 mV um), with a pfet_01v8
+mirror.
+
+Servo integrator gain
+---------------------
+
+Without cascodes the integrator's DC gain was about 90 against the 1,000
+that the residual needs, because the pair's drain conductance at 16 nA is
+about 2 nS. NMOS cascodes from ``vbnc`` now
+sit on the pair's drains. With the mirror as a stack of five 4/20 devices
+the integrator node stays 0.2 V above the cascodes' sources at ss_hot, where
+a stack of ten 1/20 devices had left a cascode in triode. The servo's loop gain
+at 1 Hz is 68.7 to 70.5 dB (``servo_loop``).
+
+Servo tail devices without a model at ss_cold
+---------------------------------------------
+
+nfet_01v8 at W/L 0.42/20 gave no operating point at ss_cold in any circuit
+(every gmin and source step failed), while 0.42/16 converges. The servo's
+nanoampere tail uses 0.42/16.
+
+Servo correcting stage loading the outputs
+------------------------------------------
+
+With its LVT pair at L = 0.5 um the correcting stage's output resistance
+loaded R_L and cost 0.18 dB of amplifier gain at 10 kHz. At L = 2 um the
+loss is 0.06 dB (``amp_ac``). Its tail was first split, one unit per side
+with the degeneration resistor between the sources, which kept the DC drop
+off the resistor but made the tails' noise differential. One tail with a
+resistor a side moves that noise to the common mode and took the servo's
+noise share from 1.75 to 1.56 nV/rtHz at tt.
+
+Servo reacting inside short benches
+-----------------------------------
+
+The full-scale bench started from a static-clock operating point at 5 fF
+read 0.24 dB below the channel bench, because the sense node's un-centred
+level (3 mV, 66 mV at the outputs) makes the servo ramp inside the 6.6 us
+window, and the demodulator turns the ramp into a gain error. Both benches
+now run the same passes, started centred with the servo preset from the
+dC = 0 operating point, and read 25.86 dB at tt. The servo's sensing gates
+also had to be preset: behind 1 Mohm they carried the static phase's output
+level into the window, the integrator drifted by about 0.5 mV/us and the
+nominal ripple read 0.14 mV instead of 0.056 mV.
+
+The model bench's DC sweep with the integrator held failed to converge at
+some ff_hot points within ngspice's default 50 iterations a point
+(model_core.spice now sets 200).

@@ -15,12 +15,12 @@ C {ipin.sym} -200 -160 0 0 {name=p7 lab=vbp}
 C {ipin.sym} -200 -130 0 0 {name=p8 lab=vbnc}
 C {ipin.sym} -200 -100 0 0 {name=p9 lab=vbn}
 T {Sensing transconductor} 40 40 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po.sym} 100 150 0 0 {name=RIP W=0.35 L=1094 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 150 0 0 {name=RIP W=0.35 L=547 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 120 0 1 {name=l1 lab=sensep}
 C {lab_pin.sym} 100 180 0 1 {name=l2 lab=gp}
 C {lab_pin.sym} 80 150 0 0 {name=l3 lab=vss}
-T {1 Mohm keeps the pair gate off the output at fchop} 40 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 430 150 0 0 {name=RIN W=0.35 L=1094 model=res_high_po spiceprefix=X mult=1}
+T {500 kohm keeps the pair gate off the output at fchop} 40 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 430 150 0 0 {name=RIN W=0.35 L=547 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 430 120 0 1 {name=l4 lab=sensen}
 C {lab_pin.sym} 430 180 0 1 {name=l5 lab=gn}
 C {lab_pin.sym} 410 150 0 0 {name=l6 lab=vss}
@@ -179,137 +179,138 @@ C {lab_pin.sym} 1440 1080 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 1400 1110 0 0 {name=l76 lab=mirror}
 C {lab_pin.sym} 1440 1140 0 1 {name=l77 lab=mo4}
 C {lab_pin.sym} 1440 1110 0 1 {name=l78 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 1110 0 0 {name=MCI L=20 W=30 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1770 1080 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 1730 1110 0 0 {name=l80 lab=int}
-C {lab_pin.sym} 1770 1140 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 1770 1110 0 1 {name=l82 lab=vdd}
-T {integrating cap, about 4.5 pF} 1690 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 1110 0 0 {name=CI1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1750 1080 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 1750 1140 0 1 {name=l80 lab=int}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1110 0 0 {name=CI2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2080 1080 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 2080 1140 0 1 {name=l82 lab=int}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2410 1110 0 0 {name=CI3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2410 1080 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 2410 1140 0 1 {name=l84 lab=int}
+T {integrating cap, three of the largest MIM, 5.5 pF over the devices} 1690 1170 0 0 0.2 0.2 {}
 T {Reference level} 40 1320 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1430 0 0 {name=MRS1 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 1400 0 1 {name=l83 lab=ref_mid}
-C {lab_pin.sym} 80 1430 0 0 {name=l84 lab=tail_diode}
-C {lab_pin.sym} 120 1460 0 1 {name=l85 lab=vss}
-C {lab_pin.sym} 120 1430 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 120 1400 0 1 {name=l85 lab=ref_mid}
+C {lab_pin.sym} 80 1430 0 0 {name=l86 lab=tail_diode}
+C {lab_pin.sym} 120 1460 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 120 1430 0 1 {name=l88 lab=vss}
 T {half the tail current} 40 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 430 1430 0 0 {name=MRS2 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 450 1400 0 1 {name=l87 lab=vref}
-C {lab_pin.sym} 410 1430 0 0 {name=l88 lab=tail_diode}
-C {lab_pin.sym} 450 1460 0 1 {name=l89 lab=ref_mid}
-C {lab_pin.sym} 450 1430 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 450 1400 0 1 {name=l89 lab=vref}
+C {lab_pin.sym} 410 1430 0 0 {name=l90 lab=tail_diode}
+C {lab_pin.sym} 450 1460 0 1 {name=l91 lab=ref_mid}
+C {lab_pin.sym} 450 1430 0 1 {name=l92 lab=vss}
 T {in series with MRS1} 370 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1750 0 0 {name=MR1 L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 1720 0 1 {name=l91 lab=mr1}
-C {lab_pin.sym} 80 1750 0 0 {name=l92 lab=vref}
-C {lab_pin.sym} 120 1780 0 1 {name=l93 lab=vref}
-C {lab_pin.sym} 120 1750 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 120 1720 0 1 {name=l93 lab=mr1}
+C {lab_pin.sym} 80 1750 0 0 {name=l94 lab=vref}
+C {lab_pin.sym} 120 1780 0 1 {name=l95 lab=vref}
+C {lab_pin.sym} 120 1750 0 1 {name=l96 lab=vdd}
 T {half of MM at half its current} 40 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 430 1750 0 0 {name=MR2 L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 450 1720 0 1 {name=l95 lab=mr2}
-C {lab_pin.sym} 410 1750 0 0 {name=l96 lab=vref}
-C {lab_pin.sym} 450 1780 0 1 {name=l97 lab=mr1}
-C {lab_pin.sym} 450 1750 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 450 1720 0 1 {name=l97 lab=mr2}
+C {lab_pin.sym} 410 1750 0 0 {name=l98 lab=vref}
+C {lab_pin.sym} 450 1780 0 1 {name=l99 lab=mr1}
+C {lab_pin.sym} 450 1750 0 1 {name=l100 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 760 1750 0 0 {name=MR3 L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 780 1720 0 1 {name=l99 lab=mr3}
-C {lab_pin.sym} 740 1750 0 0 {name=l100 lab=vref}
-C {lab_pin.sym} 780 1780 0 1 {name=l101 lab=mr2}
-C {lab_pin.sym} 780 1750 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 780 1720 0 1 {name=l101 lab=mr3}
+C {lab_pin.sym} 740 1750 0 0 {name=l102 lab=vref}
+C {lab_pin.sym} 780 1780 0 1 {name=l103 lab=mr2}
+C {lab_pin.sym} 780 1750 0 1 {name=l104 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1090 1750 0 0 {name=MR4 L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1110 1720 0 1 {name=l103 lab=mr4}
-C {lab_pin.sym} 1070 1750 0 0 {name=l104 lab=vref}
-C {lab_pin.sym} 1110 1780 0 1 {name=l105 lab=mr3}
-C {lab_pin.sym} 1110 1750 0 1 {name=l106 lab=vdd}
+C {lab_pin.sym} 1110 1720 0 1 {name=l105 lab=mr4}
+C {lab_pin.sym} 1070 1750 0 0 {name=l106 lab=vref}
+C {lab_pin.sym} 1110 1780 0 1 {name=l107 lab=mr3}
+C {lab_pin.sym} 1110 1750 0 1 {name=l108 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1420 1750 0 0 {name=MR5 L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 1720 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 1400 1750 0 0 {name=l108 lab=vref}
-C {lab_pin.sym} 1440 1780 0 1 {name=l109 lab=mr4}
-C {lab_pin.sym} 1440 1750 0 1 {name=l110 lab=vdd}
+C {lab_pin.sym} 1440 1720 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1400 1750 0 0 {name=l110 lab=vref}
+C {lab_pin.sym} 1440 1780 0 1 {name=l111 lab=mr4}
+C {lab_pin.sym} 1440 1750 0 1 {name=l112 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 1750 0 0 {name=MCR L=10 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1770 1720 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 1730 1750 0 0 {name=l112 lab=vref}
-C {lab_pin.sym} 1770 1780 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 1770 1750 0 1 {name=l114 lab=vdd}
+C {lab_pin.sym} 1770 1720 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 1730 1750 0 0 {name=l114 lab=vref}
+C {lab_pin.sym} 1770 1780 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 1770 1750 0 1 {name=l116 lab=vdd}
 T {filters the stack noise off MCP2 at fchop} 1690 1810 0 0 0.2 0.2 {}
 T {Correcting stage} 40 1960 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2070 0 0 {name=MCT L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 2040 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 80 2070 0 0 {name=l116 lab=vbp}
-C {lab_pin.sym} 120 2100 0 1 {name=l117 lab=corr_tail}
-C {lab_pin.sym} 120 2070 0 1 {name=l118 lab=vdd}
+C {lab_pin.sym} 120 2040 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 80 2070 0 0 {name=l118 lab=vbp}
+C {lab_pin.sym} 120 2100 0 1 {name=l119 lab=corr_tail}
+C {lab_pin.sym} 120 2070 0 1 {name=l120 lab=vdd}
 T {two units of the stack tail, one node so its noise is common mode} 40 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 430 2070 0 0 {name=RDP W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 430 2040 0 1 {name=l119 lab=corr_tail}
-C {lab_pin.sym} 430 2100 0 1 {name=l120 lab=corr_p}
-C {lab_pin.sym} 410 2070 0 0 {name=l121 lab=vss}
+C {lab_pin.sym} 430 2040 0 1 {name=l121 lab=corr_tail}
+C {lab_pin.sym} 430 2100 0 1 {name=l122 lab=corr_p}
+C {lab_pin.sym} 410 2070 0 0 {name=l123 lab=vss}
 T {degeneration, 23 kohm a side} 370 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 760 2070 0 0 {name=RDN W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 760 2040 0 1 {name=l122 lab=corr_tail}
-C {lab_pin.sym} 760 2100 0 1 {name=l123 lab=corr_n}
-C {lab_pin.sym} 740 2070 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 760 2040 0 1 {name=l124 lab=corr_tail}
+C {lab_pin.sym} 760 2100 0 1 {name=l125 lab=corr_n}
+C {lab_pin.sym} 740 2070 0 0 {name=l126 lab=vss}
 T {matched to RDP} 700 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1090 2070 0 0 {name=MCP1 L=2 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1110 2040 0 1 {name=l125 lab=corr_p}
-C {lab_pin.sym} 1070 2070 0 0 {name=l126 lab=int}
-C {lab_pin.sym} 1110 2100 0 1 {name=l127 lab=outp}
-C {lab_pin.sym} 1110 2070 0 1 {name=l128 lab=corr_p}
+C {lab_pin.sym} 1110 2040 0 1 {name=l127 lab=corr_p}
+C {lab_pin.sym} 1070 2070 0 0 {name=l128 lab=int}
+C {lab_pin.sym} 1110 2100 0 1 {name=l129 lab=outp}
+C {lab_pin.sym} 1110 2070 0 1 {name=l130 lab=corr_p}
 T {LVT for headroom, L 2 um for output resistance} 1030 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 2070 0 0 {name=MCP2 L=2 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 2040 0 1 {name=l129 lab=corr_n}
-C {lab_pin.sym} 1400 2070 0 0 {name=l130 lab=vref}
-C {lab_pin.sym} 1440 2100 0 1 {name=l131 lab=outn}
-C {lab_pin.sym} 1440 2070 0 1 {name=l132 lab=corr_n}
+C {lab_pin.sym} 1440 2040 0 1 {name=l131 lab=corr_n}
+C {lab_pin.sym} 1400 2070 0 0 {name=l132 lab=vref}
+C {lab_pin.sym} 1440 2100 0 1 {name=l133 lab=outn}
+C {lab_pin.sym} 1440 2070 0 1 {name=l134 lab=corr_n}
 T {matched to MCP1} 1360 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 2070 0 0 {name=MCS1 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1770 2040 0 1 {name=l133 lab=outp}
-C {lab_pin.sym} 1730 2070 0 0 {name=l134 lab=vbn}
-C {lab_pin.sym} 1770 2100 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 1770 2070 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 1770 2040 0 1 {name=l135 lab=outp}
+C {lab_pin.sym} 1730 2070 0 0 {name=l136 lab=vbn}
+C {lab_pin.sym} 1770 2100 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 1770 2070 0 1 {name=l138 lab=vss}
 T {one sink unit returns the tail current} 1690 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 2070 0 0 {name=MCS2 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2100 2040 0 1 {name=l137 lab=outn}
-C {lab_pin.sym} 2060 2070 0 0 {name=l138 lab=vbn}
-C {lab_pin.sym} 2100 2100 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 2100 2070 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 2100 2040 0 1 {name=l139 lab=outn}
+C {lab_pin.sym} 2060 2070 0 0 {name=l140 lab=vbn}
+C {lab_pin.sym} 2100 2100 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 2100 2070 0 1 {name=l142 lab=vss}
 T {matched to MCS1} 2020 2130 0 0 0.2 0.2 {}
