@@ -176,6 +176,12 @@ foreach mode 0 1
   let margin = 1000*(@m.xbias.xm12.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xm12.msky130_fd_pr__nfet_01v8[vdsat])
   echo "margin_mv_xm12$tag = $&margin"
   let worst = min(worst, margin)
+  let margin = 1000*(@m.xbias.xm13.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xm13.msky130_fd_pr__nfet_01v8[vdsat])
+  echo "margin_mv_xm13$tag = $&margin"
+  let worst = min(worst, margin)
+  let margin = 1000*(@m.xbias.xm14.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xm14.msky130_fd_pr__nfet_01v8[vdsat])
+  echo "margin_mv_xm14$tag = $&margin"
+  let worst = min(worst, margin)
   echo "bias_margin_mv$tag = $&worst"
 end
 

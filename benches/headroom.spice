@@ -37,6 +37,7 @@ save @m.xdut.xbias.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm4.msky130_f
 save @m.xdut.xbias.xm10.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm10.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbias.xm14.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm14.msky130_fd_pr__nfet_01v8[vdsat]
 tran 1n 6.6u 0 5n
 
 * margin of each stack device over whole clock periods
@@ -109,6 +110,9 @@ let loop_worst = min(loop_worst, margin_m5)
 let margin = abs(@m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran margin_m7 min margin from=2.5u to=6.5u
 let loop_worst = min(loop_worst, margin_m7)
+let margin = abs(@m.xdut.xbias.xm14.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm14.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran margin_m14 min margin from=2.5u to=6.5u
+let loop_worst = min(loop_worst, margin_m14)
 let loop_margin_mv = 1000*loop_worst
 echo "loop_margin_mv = $&loop_margin_mv"
 
