@@ -422,12 +422,19 @@ set ro_tail [resistors ROT 0p35 0.35 28 44.94 24.71 {D B D}]
 puts "amp_core: placing the common-mode feedback"
 
 # place the CMFB pair
-set y [dict get $p1 y]
-set me3 [row pfet_01v8_lvt 4 0.5 -24.4 $y vdd \
-    [list [list ME3 4 {*}[fingers {D A A D} eta {A {ed1 cmi:t}}]]] {eta 1.0 vdd 2.0 ed1 3.0}]
-set me4 [row pfet_01v8_lvt 4 0.5 -18.3 $y vdd \
-    [list [list ME4 4 {*}[fingers {D A A D} etb {A {vcmfb vocm:t}}]]] {etb 1.0 vdd 2.0 vcmfb 3.0}]
-set rdeg [resistors RDEG 0p69 0.69 20 -25.58 130.0 {D A A D}]
+# The units run A B B A in one well. ME3 and ME4 differ in source, so each
+# unit has its own diffusion, and ME3's two ends are placed on their own to
+# keep its buses off ME4's strips.
+set y [expr {[dict get $p1 top] - 9.66}]
+set me3_unit [fingers {D A A D} eta {A {ed1 cmi:t}}]
+set me4_unit [fingers {D B B D} etb {B {vcmfb vocm:b}}]
+set me3a [row pfet_01v8_lvt 8 1 -37.3 $y vdd [list [list ME3a 4 {*}$me3_unit]] \
+    {eta 1.5 vdd 4.0 ed1 6.5}]
+set me4 [row pfet_01v8_lvt 8 1 -31.0 $y vdd [list [list ME4a 4 {*}$me4_unit] \
+    [list ME4b 4 {*}$me4_unit]] {etb 1.5 vdd 4.0 vcmfb 6.5}]
+set me3b [row pfet_01v8_lvt 8 1 -18.4 $y vdd [list [list ME3b 4 {*}$me3_unit]] \
+    {eta 1.5 vdd 4.0 ed1 6.5}]
+set rdeg [resistors RDEG 0p69 0.69 20 -36.6 130.0 {D A A D}]
 
 # place the CMFB loads
 set me56 [row nfet_01v8 8 4 -55.0 100.0 vss \
@@ -608,49 +615,51 @@ column -22.5 [list b:[at n1 lsn] b:[at ms1 lsn]]
 puts "amp_core: wiring the common-mode feedback"
 
 # feed eta from ME1 to ME3 and RDEG
-# The trunk runs outside RDEG and enters its head from the side, to keep
-# metal off the resistor body.
-wire2 -27.5 [at t1a eta] -23.07 [at t1a eta]
-wire2 -27.5 [at me3 eta] -23.83 [at me3 eta]
-via1 -23.5 [at rdeg bottom]
-wire2 -27.5 [at rdeg bottom] -23.5 [at rdeg bottom]
-column -27.5 [list b:[at t1a eta] b:[at me3 eta] b:[at rdeg bottom]]
+# The left trunk runs outside RDEG and enters its head from the side, to
+# keep metal off the resistor body.
+wire2 -38.5 [at t1a eta] -23.07 [at t1a eta]
+wire2 -38.5 [at me3a eta] -36.73 [at me3a eta]
+via1 -34.52 [at rdeg bottom]
+wire2 -38.5 [at rdeg bottom] -34.52 [at rdeg bottom]
+column -38.5 [list b:[at t1a eta] b:[at me3a eta] b:[at rdeg bottom]]
+column -17.4 [list b:[at t1a eta] b:[at me3b eta]]
 
 # feed etb from ME7 to ME4 and RDEG
-wire2 -19.2 [at t1a etb] -17.5 [at t1a etb]
-column -17.5 [list b:[at t1a etb] b:[at me4 etb] b:[at rdeg bottom]]
-via1 -22.33 [at rdeg bottom]
-wire2 -22.33 [at rdeg bottom] -17.5 [at rdeg bottom]
+wire2 -29.785 [at t1a etb] -19.2 [at t1a etb]
+column -29.785 [list b:[at t1a etb] b:[at me4 etb] b:[at rdeg bottom]]
+via1 -33.35 [at rdeg bottom]
+wire2 -33.35 [at rdeg bottom] -29.785 [at rdeg bottom]
 
-# tie the CMFB pair wells to vdd
-wire2 [at me3 x2] [at me3 vdd] [at me4 x1] [at me4 vdd]
-column -19.2 [list b:[at t1a vdd] b:[at me3 vdd]]
+# tie the CMFB pair well to vdd
+column -22.4 [list b:[at t1a vdd] b:[at me4 vdd]]
 
-# extend the cmi strap for its label
-rect m1 -26.0 [expr {[at me3 t] - 0.15}] -22.5 [expr {[at me3 t] + 0.15}]
+# join the cmi straps
+rect m1 -34.0 [expr {[at me3a t] - 0.15}] -15.0 [expr {[at me3a t] + 0.15}]
 
 # route vocm to the divider and MBK
-rect m1 -16.0 [expr {[at me4 t] - 0.15}] -13.0 [expr {[at me4 t] + 0.15}]
-column -13.0 [list g:[at me4 t] r:[at me4 t]]
-rail [at me4 t] -13.0 27.8
-column 27.8 [list p:[at ro bottom] r:[at me4 t] b:[at mbk mid]]
+rect m1 -22.2 [expr {[at me4 b] - 0.15}] -20.8 [expr {[at me4 b] + 0.15}]
+column -21.0 [list g:[at me4 b] r:[at me4 b]]
+rail [at me4 b] -21.0 27.8
+column 27.8 [list p:[at ro bottom] r:[at me4 b] b:[at mbk mid]]
 rect m3 27.6 [expr {[at ro bottom] - 0.2}] 31.985 [expr {[at ro bottom] + 0.2}]
 rect m1 31.45 [expr {[at ro bottom] - 0.3}] 32.52 [expr {[at ro bottom] + 0.3}]
 via1 31.985 [at ro bottom]
 via2 31.985 [at ro bottom]
 
 # wire the CMFB loads
-wire2 -26.5 [at me3 ed1] -22.25 [at me3 ed1]
-wire2 -28.69 [at me56 ed1] -26.5 [at me56 ed1]
-column -26.5 [list b:[at me3 ed1] b:[at me56 ed1]]
+wire2 -39.5 [at me3a ed1] -34.15 [at me3a ed1]
+column -39.5 [list b:[at me3a ed1] r:164.5 b:[at me56 ed1]]
+wire2 -15.9 [at me3b ed1] -15.25 [at me3b ed1]
+column -15.9 [list b:[at me3b ed1] r:164.5]
+rail 164.5 -39.5 -15.9
 column -35.125 [list b:[at me56 ed1] g:[at me56 t]]
 column -41.56 [list g:[at me56 b] b:[at me56 vcmfb]]
 column -45.85 [list b:[at me56 vss] r:3.0]
 
 # route vcmfb and vcmfs
-wire2 -16.15 [at me4 vcmfb] -12.5 [at me4 vcmfb]
 wire2 -41.56 [at me56 vcmfb] -12.5 [at me56 vcmfb]
-column -12.5 [list b:[at me4 vcmfb] b:[at me56 vcmfb] r:[at rf head] g:[at mf t]]
+column -24.7 [list b:[at me4 vcmfb] b:[at me56 vcmfb]]
+column -12.5 [list b:[at me56 vcmfb] r:[at rf head] g:[at mf t]]
 column -33.45 [list s:[at rf head] r:[at rf head]]
 rail [at rf head] -33.45 -12.5
 column -38.43 [list s:[at rf bottom] r:[at rf bottom]]
@@ -777,7 +786,7 @@ foreach {name layer x y} [list \
     outp m3 6.615 [at n2 outp] \
     outn m3 -6.615 [at n2 outn] \
     cms m3 -5.67 82.3 \
-    cmi m1 -25.8 [at me3 t] \
+    cmi m1 -25.0 [at me3a t] \
     vbp m1 0.0 [at t1a t] \
     vbpcas m1 0.0 [at t2 t] \
     vbnc m3 -10.0 76.0 \

@@ -189,7 +189,7 @@ C {lab_pin.sym} 1420 1140 0 1 {name=l82 lab=etb}
 C {lab_pin.sym} 1420 1080 0 1 {name=l83 lab=eta}
 C {lab_pin.sym} 1400 1110 0 0 {name=l84 lab=vss}
 T {degeneration, fast loop near 4 MHz} 1360 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 1110 0 0 {name=ME3 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 1110 0 0 {name=ME3 L=1 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -197,8 +197,9 @@ C {lab_pin.sym} 1770 1080 0 1 {name=l85 lab=eta}
 C {lab_pin.sym} 1730 1110 0 0 {name=l86 lab=cmi}
 C {lab_pin.sym} 1770 1140 0 1 {name=l87 lab=ed1}
 C {lab_pin.sym} 1770 1110 0 1 {name=l88 lab=vdd}
-T {LVT for ss_cold, body at vdd for ff_hot} 1690 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1110 0 0 {name=ME4 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {LVT for ss_cold, body at vdd for ff_hot,
+8x area: offset reaches output CM} 1690 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1110 0 0 {name=ME4 L=1 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
