@@ -11,12 +11,14 @@ xamp vdd 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready am
 
 * servo integrator hold, open until the operating point is known
 .param hold_ohm=1e15 hold_level=0
-
-* With the integrator held, some sweep points at ff_hot need more than
-* the default 50 Newton iterations.
-.options itl2=200
 rhold xservo.int held {hold_ohm}
 vhold held 0 dc {hold_level}
+
+* Sweep points fall back to gmin stepping, which with the integrator held
+* fails at some points. The sense nodes are driven here, so a 1e12 ohm
+* shunt on every node, ten times stronger than the channel's, changes no
+* level and lets every point converge.
+.options itl2=200 rshunt=1e12
 
 .control
 set wr_singlescale

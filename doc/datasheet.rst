@@ -8,10 +8,11 @@ sensor's half-bridge in antiphase between ground and ``vm`` at the 1 MHz
 chopping clock, so a capacitance imbalance dC appears at the sense node as a
 square wave of 2 dC Vm / (2C0 + Cp + Cin) peak to peak. A fully differential
 telescopic cascode amplifier with resistive loads amplifies it, a
-transmission-gate demodulator on the same clock folds it back to DC, and a
-two-section RC low-pass with poles near 10 kHz and 23 kHz removes the
-amplifier's own offset and flicker noise, which the demodulator has moved to
-the chopping frequency. The
+transmission-gate demodulator on the same clock folds it back to DC, and an
+RC low-pass with its pole near 10 kHz removes the amplifier's own flicker
+noise, which the demodulator has moved to the chopping frequency. A slow
+offset servo around the amplifier nulls the DC level at its outputs, so
+that the demodulator has no offset to turn into output ripple. The
 amplifier input is never switched, and there is no trim.
 
 In the CI sign-off run (``make signoff``), at tt the channel gain is 26.0 dB
@@ -80,11 +81,13 @@ the release the sense nodes are held by a bias network of about 1 Gohm, so
 their common mode needs no refresh.
 
 The demodulated output is valid within a few chopping periods of the release.
-The filtered output follows the filter's two poles, 9.7 and 22.9 kHz at tt,
-8.0 and 18.8 kHz at ss_cold, 12.1 and 28.8 kHz at ff_hot and 12.5 and
-29.7 kHz at ss_hot (``signoff sim signoff/channel.toml lpf_ac --corner C``).
-The slower pole's time constant is 12.7 to 19.9 us, so allow 160 us for
-0.1% settling at ss_cold. If a source
+The filtered output follows the filter's pole, 10.0 kHz at tt, 8.2 kHz at
+ss_cold, 12.6 kHz at ff_hot and 13.0 kHz at ss_hot (``signoff sim
+signoff/channel.toml lpf_ac --corner C``). Its time constant is 12.2 to
+19.4 us, so allow 135 us for 0.1% settling at ss_cold. The offset servo
+settles with its own loop (unity gain at 3.3 to 4.4 kHz), so the DC level
+that a release leaves at the amplifier outputs decays with a time constant
+of about 40 us, and the ripple that it causes with it. If a source
 arrives after ``rst`` has been released, the sense nodes recover through the
 bias network within a few milliseconds, and the gain read 20 us after the
 release differs by 0.05 dB or less from normal operation (power_order bench
@@ -102,7 +105,7 @@ mismatch samples where the row has them. Typ is the tt value, or the mean of
 its samples. The source column says what was simulated:
 
 - extracted: the drawn chop_mod, amp_core and chop_demod, extracted with
-  capacitance only, with the bias and filter cells as schematics;
+  capacitance only, with the bias, filter and servo cells as schematics;
 - schematic: every cell from its schematic, for the rows that read device
   probes, which extraction renumbers;
 - model: the real-number model of the section below, with parameters from
@@ -116,11 +119,11 @@ offset is untrimmed.
 
 .. include:: characteristics.rst
 
-The least stack margin misses its 50 mV at ff_hot in two of 30 mismatch
-samples (37.6 and 45.1 mV). The output common mode spreads with a sigma of
-20 mV there, and this row stays open until the CMFB error amplifier is
-redesigned. Every stack device still keeps a positive margin in those samples, and the
-gain and offset rows hold over their own 30 samples on the extracted core.
+Every stack device keeps 50 mV or more of Vds - Vdsat in each of the 30
+mismatch samples at the four corners, read with the full-scale signal on a
+sense node that is not yet centred, as just after a release. The offset
+servo removes the amplifier's own output offset from that excursion, and
+the output common mode spreads with a sigma of 8 to 9 mV.
 
 Every value in the table comes from ``make signoff``, which runs ``signoff
 run`` on each configuration in signoff/. ``bash .ci/run`` calls it on every
@@ -177,13 +180,13 @@ Loads
   adds to Cin.
 
 Next stage
-  ``outp`` and ``outn`` are the ends of a 3.6 pF MIM capacitor behind two
-  res_high_po chains of about 1.44 Mohm each (240 kohm, 23.7 pF across the
-  inner nodes, then 1.2 Mohm). The next stage must present a differential DC
-  resistance above 3 Gohm to keep the gain loss below 0.1%, and at most 1 pF
-  a side. A switched-capacitor input must sample through a buffer, or with a
-  sampling capacitor much smaller than 3.6 pF, because the second section
-  recharges it with a time constant of about 10 us.
+  ``outp`` and ``outn`` are the ends of a 32.7 pF MIM capacitor behind two
+  res_high_po resistors of about 240 kohm each. The next stage must present
+  a differential DC resistance above 0.5 Gohm to keep the gain loss below
+  0.1%, and at most 1 pF a side. A switched-capacitor input takes its charge
+  from the 32.7 pF, which the resistors recharge with a time constant of
+  about 16 us, so keep its sampling capacitor below about 30 fF for a 0.1%
+  step.
 
 Real-number model
 -----------------

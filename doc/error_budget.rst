@@ -2,10 +2,10 @@ Error budget
 ============
 
 This budget splits the specification's supply current, chopped input-referred
-noise, residual offset and gain window across the five cells. The planned
+noise, residual offset and gain window across the six cells. The planned
 column is the allocation that the cells were sized to. The measured column
 comes from the typical corner (tt, 1.8 V, 27 C) with chop_mod, amp_core and
-chop_demod extracted, and each figure names the bench that made it. The
+chop_demod extracted and lpf, servo and bias as schematics, and each figure names the bench that made it. The
 benches were run with ``signoff sim signoff/channel.toml BENCH --corner C``,
 which also gives the other corners' figures quoted under each table.
 
@@ -29,24 +29,30 @@ half period T / 2 of the 1 us chopping period, averaged by the demodulator.
 ====================  ========  ==========================================
 Term                  Planned   Measured at tt
 ====================  ========  ==========================================
-gm R_L                +27 dB    +26.77 dB (amp_ac, low-frequency gain)
+gm R_L                +27 dB    +26.74 dB (amp_ac, low-frequency gain with
+                                the servo's integrator held)
 Cin                   500 fF    523 fF a side with its wiring (amp_ac,
                                 ``cin_ff``)
 Capacitive division   -0.8 dB   -0.20 dB (1 pF against 1.023 pF)
-Bandwidth             9 MHz     8.47 MHz (amp_ac, ``bw_mhz``)
-Settling loss         -0.6 dB   -0.68 dB (4 tau / T = 0.075)
+Bandwidth             9 MHz     8.17 MHz (amp_ac, ``bw_mhz``)
+Settling loss         -0.6 dB   -0.70 dB (4 tau / T = 0.078)
 Demodulator and LPF   -0.2 dB   +0.02 dB (channel, ``gain_db`` against
                                 ``amp_gain_db``)
-Predicted channel     25.3 dB   25.89 dB from the terms above
-Channel gain          22-28 dB  26.09 dB (channel, ``gain_db``)
+Predicted channel     25.3 dB   25.86 dB from the terms above
+Channel gain          22-28 dB  25.83 dB (channel, ``gain_db``)
 ====================  ========  ==========================================
 
-The measured channel gain lies 0.2 dB above the product of the terms, which
-is within what the first-order settling model can claim. Over corners the
-gain row reads 26.03 dB at ss_cold, 25.75 dB at ff_hot and 25.86 dB at
-ss_hot, and over 30 mismatch samples it stays between 24.84 and 26.88 dB. The
-bandwidth is 7.76 MHz at ss_cold and 9.34 to 9.37 MHz at the hot corners, and
-Cin is 513 to 544 fF.
+The offset servo costs 0.25 dB of channel gain at tt (26.04 dB before it,
+25.79 dB with it, both before the bias and CMFB changes), against the
+0.002 dB that its loop alone gives at 10 kHz. Its correcting stage's output
+resistance and its input resistors load R_L, which shows as 0.10 dB in the
+low-frequency gain and the bandwidth, and the rest is lost at the chopping
+frequency. Over corners the gain row reads 25.73 dB at ss_cold, 25.54 dB at
+ff_hot and 25.58 dB at ss_hot, and over 30 mismatch samples at the four
+corners it stays between 25.30 and 26.26 dB. The bandwidth is 7.48 MHz at
+ss_cold and 8.99 to 9.03 MHz at the hot corners, and Cin is 513 to 545 fF
+(``signoff sim signoff/channel.toml channel amp_ac --corner C`` and
+``offset --samples 30``).
 
 Supply current
 --------------
@@ -58,18 +64,23 @@ neither chopper draws supply current.
 Cell        Planned   Measured at tt
 ==========  ========  ===============================================
 chop_mod    0         0 (no supply pin)
-amp_core    230 uA    251.6 uA (startup, forced-start reference)
+amp_core    230 uA    253.2 uA (startup, forced-start reference)
 chop_demod  0         leakage only
 lpf         0         0
-bias        35 uA     18.0 uA (startup, forced-start reference)
-Total       265 uA    269.6 uA (channel, ``idd_ua``, clocks running)
+servo       12 uA     10.7 uA (channel ``idd_ua`` with and without it)
+bias        35 uA     28.5 uA (startup, forced-start reference)
+Total       277 uA    292.6 uA (channel, ``idd_ua``, clocks running)
 ==========  ========  ===============================================
 
 amp_core carries 210 uA in the stack (40 bias units of 5.25 uA), 21 uA in
 the CMFB amplifier, 5.25 uA in the output common-mode reference and 15.75 uA
-in the replicas that set the pair's drain and the reference. The supply
-current is bound at tt only. It follows the constant-gm bias to 194 uA at
-ss_cold and 349 to 354 uA at the hot corners.
+in the replicas that set the pair's drain and the reference. The servo's
+correcting tail is two of the same units, and two sink units return it, so
+the CMFB's share of the sinks is unchanged. The bias cell's tail reference is
+three tail units fed by three sink units, 13 uA more than a single unit
+(amp_core DC output offset, below). The supply current is bound at tt only.
+It follows the constant-gm bias to 210 uA at ss_cold and 379 to 383 uA at
+the hot corners.
 
 Noise
 -----
@@ -91,28 +102,32 @@ that they touch, because the extraction renumbers them.
 ====================================  ========  ========================
 Share                                 Planned   Measured at tt (noise)
 ====================================  ========  ========================
-Input pair, thermal and flicker       4.8 nV    3.89 nV
-NMOS sinks, fixed and CMFB shares     5.3 nV    6.00 nV
+Input pair, thermal and flicker       4.8 nV    3.88 nV
+NMOS sinks, fixed and CMFB shares     5.3 nV    6.01 nV
 Load resistors                        1.4 nV    0.88 nV
 Cascodes                              (none)    0.24 nV
 Sense-node bias network and reset     1 nV      0.85 nV
-Pair drain and reference replicas     (none)    0.16 nV
-bias (common mode, rejected)          1 nV      0.14 nV
+Pair drain and reference replicas     (none)    0.15 nV
+bias (common mode, rejected)          1 nV      0.13 nV
 chop_mod and the vm source            0.5 nV    0.79 nV and 0.09 nV
 chop_demod                            0.3 nV    0.02 nV
+servo                                 1 nV      1.55 nV
 lpf, at the amplifier output          (none)    0.22 nV
-lpf, first section through gain       5 nV      4.48 nV
-lpf, second section through gain      10 nV     10.06 nV
-Total                                 13.5 nV   13.22 nV (``density_nv``)
+lpf through the channel gain          5 nV      4.50 nV
+Total                                 9 nV      8.72 nV (``density_nv``)
 ====================================  ========  ========================
 
-The second filter section's resistor is five units of the first's, so its
-share is about sqrt(5) times the first's. Ten units would add about 14 nV
-and lose the 15 nV/rtHz stretch goal. The total is 11.95 nV/rtHz at ss_cold,
-14.04 nV/rtHz at ff_hot and 13.88 nV/rtHz at ss_hot, inside the 25 nV/rtHz
-limit and the 15 nV/rtHz stretch goal (``signoff sim signoff/channel.toml
-noise --corner C --samples 0``). The sense-node bias
-network's share stays between 0.59 and 1.08 nV/rtHz over the four corners.
+The servo's share is over its allocation. Its loop is far below the
+chopping frequency, so what reaches the signal is the white noise of the two
+sink units that return its correcting current into the outputs (about
+1.2 nV/rtHz) and of its degenerated pair. The sinks are the stack's own
+unit, so taking the same current from amp_core's fixed sinks would add the
+same noise. The total is 7.86 nV/rtHz at ss_cold, 9.13 nV/rtHz at ff_hot and
+9.14 nV/rtHz at ss_hot, inside the project's 10 nV/rtHz noise budget row,
+the 25 nV/rtHz limit and the 15 nV/rtHz stretch goal (``signoff sim
+signoff/channel.toml noise --corner C``). The servo's share is 1.41 to
+1.61 nV/rtHz and the sense-node bias network's 0.59 to 1.09 nV/rtHz over
+the four corners.
 
 Residual offset
 ---------------
@@ -133,13 +148,13 @@ chop_demod  20 uV, 10 uV         below 0.01 uV, 0.1 uV referred to the input
                                  (chop_demod's own injection row:
                                  at most 6.6 uV at the filter output)
 bias        10 uV, 5 uV          not split out
-Channel     60 + 3 x 21 uV       4.7 uV with no mismatch (channel,
-                                 ``offset_uv``); 16.9 uV as
+Channel     60 + 3 x 21 uV       0.27 uV with no mismatch (channel,
+                                 ``offset_uv``); 10.3 uV as
                                  abs(mean) + 3 sigma of 30 samples
                                  (offset)
 ==========  ===================  ======================================
 
-The offset row gives 19.1 uV at ss_cold, 17.6 uV at ff_hot and 21.3 uV at
+The offset row gives 11.1 uV at ss_cold, 8.7 uV at ff_hot and 12.4 uV at
 ss_hot against the 150 uV limit. The split among chop_mod, amp_core and bias
 has not been measured, because no bench runs the channel with mismatch in
 one cell at a time.
@@ -148,37 +163,99 @@ amp_core DC output offset
 -------------------------
 
 The amplifier is DC coupled from the sense nodes, so its input offset times
-its gain of about 20 splits the two outputs, and the CMFB error moves both.
-The CMFB error amplifier is a degenerated LVT pair with its wells at
-``vdd`` and cascodeless tails, so it stays saturated at every corner and its
-error (``cms`` minus ``vocm``) has a mean within 8 mV of zero and a sigma of
-13.2 to 14.3 mV over 30 samples at the four corners (``cm_error_mv`` of
-``signoff sim signoff/probes.toml headroom --corner C``, schematic). A large
-part of that sigma is the mismatch of the tail against the fixed sinks,
-which the loop absorbs through its DC transconductance (doc/failures.rst).
+its gain of about 20 splits the two outputs (sigma near 19 mV over 30
+samples), and the CMFB error moves both. The offset servo removes the
+differential part (Offset servo, below). The CMFB error (``cms`` minus
+``vocm``) has a sigma of 7.9 to 8.9 mV and a mean of +2.6 to +11.2 mV over
+30 samples at the four corners (``cm_error_mv`` of ``signoff sim
+signoff/probes.toml headroom --corner C --samples 30``, schematic). Two
+changes brought the sigma down from 13.2 to 14.3 mV:
+
+- The tail is mirrored from three of its own 8/1 units, fed by three of the
+  fixed sinks' 8/4 units, two of them at the sinks' drain voltage under an
+  8/1 cascode. A single 8/1 reference and a 7.8/4 feed had set the tail
+  against the sinks with a sigma of about 2.6%. This costs 13 uA at tt.
+- The CMFB pair ME3 and ME4 has eight times its former area (four 8/1
+  fingers each), because the LVT pair's offset (10.9 mV um a device)
+  reaches the output common mode almost whole.
+
+The positive mean comes from the tail reference's feed device M12, which
+runs at ``vbpcas`` without a cascode and 1.5 to 2.7% high. A ``vocm`` shift
+was weighed against it and not made: over these samples the least margin
+moves by 1 to 3 mV at the most either way, because the PMOS and NMOS
+cascodes now bound the window at ff_hot from both sides and the pair and
+sinks bound it at the other corners.
 
 The stack is closed against these excursions with the full-scale signal on a
 sense node that is not yet centred, the worst case of normal use. Over 30
-samples every stack device keeps 61.8 mV or more at tt, ss_cold and ss_hot,
-but two ff_hot samples read 44.2 and 44.3 mV against the 50 mV row, which
-stands open in signoff/pending (``signoff run signoff/probes.toml``). The
-CMFB pair, its tails and the bias cell's cascodes keep 135 mV or more in
-every sample (``loop_margin``).
+samples every stack device keeps 53.9 mV or more (ss_cold sample 15), with
+57.4 mV at ff_hot, 64.8 mV at ss_hot and 70.1 mV at tt, against the 50 mV
+row. The CMFB pair, its tails and the bias cell's cascodes keep 134 mV or
+more in every sample (``loop_margin``).
 
 Common-mode loop
 ----------------
 
-The loop's phase margin is 60.1 to 62.2 deg at the four corners on the
-extracted core, and 60.3 deg at the least over the 30 ff_hot mismatch
-samples (``make cmfb-samples``). Its DC loop gain is 51.5 to 59.0 dB
-(``signoff sim signoff/channel.toml cmfb_loop --corner C``).
+The loop's phase margin is 67.9 to 71.0 deg at the four corners on the
+extracted core, and its DC loop gain is 47.2 to 51.2 dB (``signoff sim
+signoff/channel.toml cmfb_loop --corner C``). The bias cell's vbp line
+carries a 25 kohm resistor (R13) between its diode and the mirrors: the
+arrayed tail reference made the line stiffer, which cost the CMFB 11 to
+15 deg until the line was filtered again (doc/failures.rst).
+
+Offset servo
+------------
+
+A slow differential loop around amp_core nulls the amplifier's output DC
+level, which the demodulator would otherwise turn into ripple. Its sensing
+stage is an nfet_01v8 pair in weak inversion (two 30/20 devices at about
+15 nA each), fed from the outputs through 500 kohm so that its gate
+capacitance does not load them at the chopping frequency, with NMOS
+cascodes and a pfet_01v8 mirror of five stacked 4/20 devices. It integrates
+on 5.5 pF of MIM. The correcting stage is an LVT PMOS pair on two of the
+stack's tail units, degenerated by 23 kohm a side, whose drains are the
+amplifier outputs; two of the stack's sink units return its current, so the
+CMFB keeps its share. Its currents come from ``vbp`` and ``vbn``, so it
+follows the bias and stops with it.
+
+==========================  ==============  ===============================
+Figure                      Budget          Measured
+==========================  ==============  ===============================
+Unity-gain frequency        1.2 to 10 kHz   3.32 to 4.41 kHz
+                                            (``servo_loop``)
+Phase margin                60 deg or more  72.1 to 73.3 deg
+                                            (``servo_loop``)
+Loop gain at 1 Hz           (integrator     67.4 to 69.1 dB
+                            1,000 or more)
+                                            (``servo_loop``)
+Forced offset, 1 mV at the  (sign check)    5.7 to 6.9 uV at the output,
+input                                       against about 21 mV open loop
+                                            (``servo_loop``)
+Residual, abs(mean) +       1.5 mV or less  1.00 to 1.05 mV, mean 0.17 to
+3 sigma, 30 samples                         0.22 mV (``offset``)
+Noise share                 1 nV/rtHz       1.41 to 1.61 nV/rtHz, over
+                                            (``noise``)
+Supply current              12 uA or less   10.7 uA at tt
+Area                        5,000 um2       not drawn; 2,575 um2 of gates
+                                            and about 930 um2 of resistor
+                                            strips, with the MIM over them
+==========================  ==============  ===============================
+
+The figures cover the four corners (``signoff sim signoff/channel.toml
+servo_loop noise --corner C``). The correction range is the correcting
+tail's 10.5 uA across R_L, about +-140 mV of differential output at tt,
+against an unservoed offset of 47.5 mV in the worst of 30 samples.
 
 Output ripple
 -------------
 
-The demodulator moves the amplifier's own output offset to the chopping
-frequency, and the two filter poles (9.7 and 22.9 kHz at tt) attenuate it.
-The worst peak-to-peak ripple of the differential output over 30 samples is
-0.040 mV at tt, 0.027 mV at ss_cold, 0.061 mV at ff_hot and 0.064 mV at
-ss_hot against the 0.3 mV row (``ripple`` row of ``signoff run
-signoff/channel.toml``).
+The demodulator moves whatever DC level the amplifier outputs carry to the
+chopping frequency, and the filter's single pole leaves a triangle of about
+D T / (2 tau) for a level D. With the servo the level is the servo's
+residual, and the ripple is read with the sense nodes started centred. The
+worst peak-to-peak ripple of the differential output over 30 samples is
+0.073 mV at tt, 0.067 mV at ss_cold, 0.083 mV at ff_hot and 0.087 mV at
+ss_hot against the 0.3 mV row (``ripple`` row, ``signoff sim
+signoff/channel.toml offset --corner C --samples 30``). The residual leaves
+about 0.03 mV of that, and most of the rest is the demodulated settling
+edges of the signal itself.

@@ -495,7 +495,10 @@ With the NMOS cascode M11 removed, M12's drain sits at ``vbpcas`` (0.3 to
 channel-length modulation. The tail rose with it and the input capacitance
 read 550.04 fF at ss_cold against the 550 fF row. M12 is now 7.8 um wide
 instead of 8 um, which brings the current back and the input capacitance to
-545.1 fF (``signoff sim signoff/channel.toml amp_ac --corner ss_cold``).
+545.1 fF (``signoff sim signoff/channel.toml amp_ac --corner ss_cold``). M12 became one 8/4 unit
+again when the tail reference was arrayed (below), and it runs 1.5 to 2.7%
+high for the same reason, which lifts the output common mode by 3 to 6 mV
+and Cin at ss_cold to 547 fF.
 
 Second filter section in place of an offset servo
 -------------------------------------------------
@@ -527,7 +530,7 @@ about 2 nS. NMOS cascodes from ``vbnc`` now
 sit on the pair's drains. With the mirror as a stack of five 4/20 devices
 the integrator node stays 0.2 V above the cascodes' sources at ss_hot, where
 a stack of ten 1/20 devices had left a cascode in triode. The servo's loop gain
-at 1 Hz is 68.7 to 70.5 dB (``servo_loop``).
+at 1 Hz is 67.4 to 69.1 dB (``servo_loop``).
 
 Servo tail devices without a model at ss_cold
 ---------------------------------------------
@@ -560,6 +563,48 @@ also had to be preset: behind 1 Mohm they carried the static phase's output
 level into the window, the integrator drifted by about 0.5 mV/us and the
 nominal ripple read 0.14 mV instead of 0.056 mV.
 
-The model bench's DC sweep with the integrator held failed to converge at
-some ff_hot points within ngspice's default 50 iterations a point
-(model_core.spice now sets 200).
+The model bench's DC sweep with the integrator held failed its gmin
+stepping at some points at tt and ff_hot within ngspice's default 50
+iterations a point. 200 iterations still failed at tt once the bias
+changed, and 1000 converged but tripled the sweep's time. Its deck now
+takes 200 iterations and a 1e12 ohm node shunt in place of 1e13, which
+is harmless there because the sense nodes are driven by sources.
+
+Arrayed tail reference and the CMFB phase margin
+------------------------------------------------
+
+The tail's reference was made three of the tail's own 8/1 units, fed by
+three of the fixed sinks' 8/4 units, to narrow the tail against the sinks.
+These attempts failed on the way, each at ff_hot over 30 samples unless
+stated (``signoff sim signoff/probes.toml headroom`` and ``signoff sim
+signoff/channel.toml cmfb_loop``):
+
+1. R4 carrying three units' current (three R4 and R11 in parallel): the
+   8/4 feed at ``vbpcas`` ran the tail 1.8 to 2.8% high, the common mode
+   rose by 8 to 10 mV and the supply current reached 285.3 uA at tt
+   without the servo.
+2. A separate level leg for ``vbpcas`` with two cascoded units: CM sigma
+   11.6 mV, but the CMFB phase margin fell to 48.9 deg at tt.
+3. The same with a half-width level leg: ``vbpcas`` rose 35 mV and the tail
+   lost about 30 mV of margin.
+4. The chosen arrays alone: the stiffer vbp diode cost the CMFB 11 to
+   15 deg (50.5, 52.3 and 47.9 deg, and an unjudged loop at ff_hot). A
+   capacitor on vbp needed about 10 pF, one on ``vbpcas`` stopped near
+   57 deg, and 8.5 kohm in series gave 55.3 to 58.6 deg. R13, 25 kohm
+   between the diode and the line, gives the margins in the error budget.
+
+With the arrays the CM sigma fell from 13.4 to 10.8 mV at ff_hot, and one
+sample still read 44.3 mV, decided by the amplifier's own offset.
+
+CMFB pair offset in the output common mode
+------------------------------------------
+
+The CMFB error amplifier's LVT pair was 8/0.5 in two fingers a side, 4 um2
+a device. The kit's LVT PMOS mismatch (10.9 mV um) gives that pair an
+offset sigma of about 7.7 mV, which the loop passes to the output common
+mode almost whole. An earlier attempt at four times the area had shown no
+gain while the pair sat in triode at ff_hot. With its wells at ``vdd`` it is
+saturated, and eight times the area (four 8/1 fingers a side, one ABBA row)
+took the CM sigma at ff_hot from 14.0 to 11.1 mV on its own and to 8.0 mV
+with the arrayed reference.
+

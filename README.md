@@ -6,10 +6,13 @@ supply (1.7 to 1.9 V, -40 to 85 C). The bridge excitation is modulated at the
 1 MHz chopping clock, so the capacitance imbalance of the sensor's half-bridge
 appears at the sense node as a square wave. A fully differential telescopic
 cascode amplifier with resistive loads amplifies it, a transmission-gate
-demodulator on the same clock phases folds it back to DC, and a two-section RC
-low-pass (poles near 10 and 23 kHz) removes the amplifier's own offset and
-flicker noise, which the demodulator has moved to the chopping frequency. Because the modulation sits
-in the sensor excitation, the amplifier input is never switched.
+demodulator on the same clock phases folds it back to DC, and an RC low-pass
+with its pole near 10 kHz removes the amplifier's own flicker noise, which
+the demodulator has moved to the chopping frequency. An offset servo, a slow
+differential loop around the amplifier, nulls the DC level at the amplifier
+outputs, so that the demodulator has no offset to turn into ripple. Because
+the modulation sits in the sensor excitation, the amplifier input is never
+switched.
 
 ```
         clk clkb (200 ohm, 2 ns edges)
@@ -17,16 +20,17 @@ in the sensor excitation, the amplifier input is never switched.
 vm ----[chop_mod]--exc_a--||C0+dC||--+
                  --exc_b--||C0-dC||--+-- inp --+
                               Cp 300f|         |
-dummy 500f ----------------------------- inn --[amp_core]--aoutp/aoutn--[chop_demod]--[lpf]--outp/outn
-vcmi (10 kohm) --------------------------------^   ^        (1 pF each)                      (1 pF each)
-                                        [bias]-----+ bias lines, ready
+dummy 500f ----------------------------- inn --[amp_core]--+--aoutp/aoutn--[chop_demod]--[lpf]--outp/outn
+vcmi (10 kohm) --------------------------------^   ^       |  (1 pF each)                      (1 pF each)
+                                        [bias]-----+----[servo] senses aoutp - aoutn and corrects them
+                                          bias lines, ready
 ```
 
 ## Results
 
 chop_mod, amp_core and chop_demod are drawn, and every channel row below
 simulates their extracted layouts (capacitance only), with estimated wire
-loads left on the nets between cells. bias and lpf are schematics, so
+loads left on the nets between cells. bias, lpf and servo are schematics, so
 signoff's own table marks these rows as met on the schematic. Every figure
 comes from the `signoff run` of each configuration that `bash .ci/run` made
 on the commit that carries this table. To remake one, run `signoff sim
@@ -74,11 +78,10 @@ in turn. Read 20 us after the reset's release, every order gives 25.91 dB,
 0.05 dB below the 25.96 dB that the same bench reads as the channel bench
 does. The
 crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst).
-The stack margin misses its 50 mV at ff_hot in two of 30 samples (44.2 and
-44.3 mV), and stands in [signoff/pending](signoff/pending) with every
-recorded attempt in [doc/failures.rst](doc/failures.rst). The least CMFB
-phase margin over the 30 ff_hot mismatch samples is 60.3 deg (`make
-cmfb-samples`, about 25 s).
+Every stack device keeps 50 mV of margin in each of the 30 samples at the
+four corners, read with the full-scale signal on a sense node that is not
+yet centred, as just after a release. The least CMFB phase margin over the
+30 ff_hot mismatch samples is 69.6 deg (`make cmfb-samples`, about 25 s).
 
 The bias cell already carries its low-power and power-down inputs (`lp` and
 `pd`), built and tied off inside the channel. The channel has no `lp`,
@@ -98,7 +101,7 @@ The layouts are drawn by the Magic Tcl scripts in layout/. amp_core is a
 first cut of 23,700 um2 with a sparse floorplan. Its input pair is a
 common-centroid array of 14/0.35 fingers (ABBA, the second row mirrored,
 dummies at both ends), and the extracted wiring on `inp` and `inn` is 35.0
-and 35.3 fF.
+and 35.3 fF. The CMFB pair is one ABBA row of 8/1 fingers in one well.
 
 ![amp_core](doc/amp_core.png)
 
@@ -146,7 +149,7 @@ run add four short runs each, a few CPU seconds in all.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | The five leaf cells and their symbols: chop_mod, amp_core, chop_demod, lpf, bias |
+| `xschem/` | The six leaf cells and their symbols: chop_mod, amp_core, chop_demod, lpf, servo, bias |
 | `netlist/` | `channel.spice`, the hand-written channel with estimated wire loads |
 | `layout/` | Magic Tcl scripts that draw chop_mod, amp_core and chop_demod |
 | `crossings/` | The configurations that `make crossings` runs outside CI, with the extra corners |
