@@ -15,10 +15,10 @@ offset servo around the amplifier nulls the DC level at its outputs, so
 that the demodulator has no offset to turn into output ripple. The
 amplifier input is never switched, and there is no trim.
 
-In the CI sign-off run (``make signoff``), at tt the channel gain is 26.0 dB
-over Vsense / 2, the chopped input noise is 13.3 nV/rtHz, the residual offset
-stays within 20 uV (mean plus or minus 3 sigma) at every corner, and the
-channel draws 269 uA. The amplifier core
+In the CI sign-off run (``make signoff``), at tt the channel gain is 25.8 dB
+over Vsense / 2, the chopped input noise is 8.7 nV/rtHz, the residual offset
+stays within 13 uV (mean plus or minus 3 sigma) at every corner, and the
+channel draws 293 uA. The amplifier core
 and both choppers are drawn, and these figures simulate their extracted
 layouts. The section on electrical characteristics gives every figure with
 its corner spread and source.
@@ -74,9 +74,9 @@ Power-up and reset
 Raise ``rst`` with the supply and hold it until ``vdd``, ``vcmi``, ``vm`` and
 both clock phases are valid. While ``rst`` is high, and until the bias cell
 asserts its internal ``ready``, both sense nodes are held at ``vcmi``. Ready
-rises 3.7 to 7.0 us after the end of a 10 us supply ramp, 3.7 to 5.3 us
+rises 3.5 to 6.7 us after the end of a 10 us supply ramp, 3.5 to 5.6 us
 after the bias cell's own current has settled, and every bias current is
-settled within 7.0 us of the ramp's end (startup bench, all four corners). After
+settled within 7.4 us of the ramp's end (startup bench, all four corners). After
 the release the sense nodes are held by a bias network of about 1 Gohm, so
 their common mode needs no refresh.
 
@@ -141,7 +141,8 @@ difference of the two averages over Vsense / 2 is the channel gain.
    :alt: Demodulated output for +2 and -2 fF at tt
 
 The amplifier core's response with its loads (the demodulator, the filter and
-1 pF a side) falls by 3 dB at 7.8 to 9.4 MHz.
+1 pF a side, with the servo's integrator held) falls by 3 dB at 7.5 to
+9.0 MHz.
 
 .. image:: amp_ac.png
    :alt: Amplifier core magnitude and phase at the four corners
@@ -229,9 +230,13 @@ Icarus Verilog:
 
 The gain is read at 100 Hz because the filter capacitor holds the
 demodulated level and draws no current on average, and the pole at 1 MHz
-because the filter capacitor is a short there. The model's channel gain
-agrees with the transistors within 0.03 to 0.06 dB at the four corners, and
-the limit is 0.5 dB. The full-scale sweep runs with the noise source off,
+because the filter capacitor is a short there. The core deck holds the
+offset servo's integrator at its operating point, because below its
+unity-gain frequency the servo would cancel the gain that the model needs.
+The model's channel gain lies 0.22 to 0.24 dB above the transistors' at the
+four corners, and the limit is 0.5 dB. The model does not carry the
+servo's load on the amplifier outputs at the chopping frequency, which
+costs the transistors about 0.15 dB. The full-scale sweep runs with the noise source off,
 because a four-period average of the noise is about 0.1% of full scale.
 
 model/channel_run.sv runs the model on the bench sensor (C0 = 100 fF,

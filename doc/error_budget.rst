@@ -237,8 +237,9 @@ Noise share                 1 nV/rtHz       1.41 to 1.61 nV/rtHz, over
                                             (``noise``)
 Supply current              12 uA or less   10.7 uA at tt
 Area                        5,000 um2       not drawn; 2,575 um2 of gates
-                                            and about 930 um2 of resistor
-                                            strips, with the MIM over them
+                                            and about 950 um2 of resistor
+                                            strips, with its 2,700 um2 of
+                                            MIM to be drawn over them
 ==========================  ==============  ===============================
 
 The figures cover the four corners (``signoff sim signoff/channel.toml

@@ -44,38 +44,42 @@ spread over mismatch, and the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| Channel gain, +-2 fF (channel) | 22 to 28 dB | 26.04 dB | 25.95 dB | 25.75 dB | 25.77 dB |
-| Channel gain over 30 samples (offset) | 22 to 28 dB | 25.34 to 26.65 | 25.01 to 26.73 | 25.22 to 26.19 | 25.22 to 26.25 |
-| Channel gain, +-5 fF (fullscale) | 22 to 28 dB, tt | 26.04 dB | | | |
-| Model channel gain, +-2 fF (model, project row) | 22 to 28 dB | 26.08 dB | 25.97 dB | 25.79 dB | 25.82 dB |
-| Model gain minus transistor gain (model) | 0.5 dB | 0.031 dB | 0.027 dB | 0.031 dB | 0.052 dB |
-| Nonlinearity over +-5 fF, model (model, stretch) | 0.5% | 0.0073% | 0.0091% | 0.0177% | 0.0123% |
-| Chopped input noise (noise) | 25 nV/rtHz | 13.29 | 12.03 | 14.07 | 14.04 |
-| Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 16.0 uV | 15.8 uV | 16.8 uV | 19.7 uV |
-| Output ripple, worst of 30 samples (offset, project row) | 0.3 mV pp | 0.040 mV | 0.027 mV | 0.061 mV | 0.064 mV |
-| Filter loss at 1 kHz (lpf_ac, project row) | 0.1 dB | 0.054 dB | 0.080 dB | 0.035 dB | 0.033 dB |
-| Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 8.37 MHz | 7.67 MHz | 9.19 MHz | 9.26 MHz |
-| CMFB phase margin (cmfb_loop) | 55 deg | 63.6 deg | 63.9 deg | 62.8 deg | 62.6 deg |
-| Bias settled after a 10 us ramp (startup) | 10 us | 6.12 us | 7.03 us | 4.15 us | 6.00 us |
-| Ready after the end of the ramp (startup, project row) | 10 us | 5.94 us | 7.05 us | 3.71 us | 5.90 us |
-| Ready after the bias cell's current settles (startup, project row) | 0 to 10 us | 5.32 us | 5.06 us | 3.70 us | 4.94 us |
-| Supply current (channel) | 300 uA at tt | 268.8 uA | 192.8 uA | 349.1 uA | 350.0 uA |
-| Input capacitance a side (amp_ac, project row) | 450 to 550 fF | 523 fF | 545 fF | 523 fF | 512 fF |
-| Least stack margin over 30 samples, schematic (headroom, project row) | 50 mV | 68.8 mV | 61.8 mV | **44.2 mV, pending** | 63.9 mV |
-| Stack margin without mismatch, schematic (headroom, project row) | 50 mV | 79.4 mV | 72.5 mV | 74.3 mV | 73.9 mV |
-| Least CMFB and bias cascode margin over 30 samples, schematic (headroom, project row) | 25 mV | 278 mV | 135 mV | 136 mV | 154 mV |
-| Sense-node common mode 10 us after the ramp (startup, project row) | 5 mV | -2.69 mV | -3.69 mV | -2.46 mV | -2.99 mV |
-| Sense-node operating point minus vcmi (sense_recovery, project row) | 10 mV | -0.23 mV | -0.34 mV | -0.47 mV | -0.66 mV |
-| Recovery of a step up / down to 1 mV (sense_recovery, project row) | 10 ms | 3.34 / 1.96 ms | 5.31 / 2.74 ms | 2.42 / 1.56 ms | 3.40 / 2.19 ms |
-| Bias network's noise share (noise, project row) | 1.5 nV/rtHz | 0.85 | 0.59 | 1.08 | 0.92 |
+| Channel gain, +-2 fF (channel) | 22 to 28 dB | 25.83 dB | 25.73 dB | 25.54 dB | 25.58 dB |
+| Channel gain over 30 samples (offset) | 22 to 28 dB | 25.52 to 26.21 | 25.31 to 26.26 | 25.30 to 25.82 | 25.34 to 25.88 |
+| Channel gain, +-5 fF (fullscale) | 22 to 28 dB, tt | 25.83 dB | | | |
+| Model channel gain, +-2 fF (model, project row) | 22 to 28 dB | 26.07 dB | 25.97 dB | 25.76 dB | 25.82 dB |
+| Model gain minus transistor gain (model) | 0.5 dB | 0.231 dB | 0.234 dB | 0.216 dB | 0.240 dB |
+| Nonlinearity over +-5 fF, model (model, stretch) | 0.5% | 0.0075% | 0.0092% | 0.0181% | 0.0130% |
+| Chopped input noise (noise; project row noise_budget, 10 nV/rtHz) | 25 nV/rtHz | 8.72 | 7.86 | 9.13 | 9.14 |
+| Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 10.3 uV | 11.1 uV | 8.6 uV | 12.4 uV |
+| Servo residual at the amplifier output, abs(mean) + 3 sigma, 30 samples (offset, project row) | 1.5 mV | 1.05 mV | 1.00 mV | 1.05 mV | 1.03 mV |
+| Output ripple, worst of 30 samples (offset, project row) | 0.3 mV pp | 0.073 mV | 0.067 mV | 0.083 mV | 0.087 mV |
+| Servo unity-gain frequency (servo_loop, project row) | 1.2 to 10 kHz | 3.77 kHz | 3.32 kHz | 4.13 kHz | 4.41 kHz |
+| Servo phase margin (servo_loop, project row) | 60 deg | 73.1 deg | 73.3 deg | 73.0 deg | 72.1 deg |
+| Output change for 1 mV forced at the input, servo closed (servo_loop, project row) | 200 uV | 5.8 uV | 6.9 uV | 5.7 uV | 6.3 uV |
+| Filter loss at 1 kHz (lpf_ac, project row) | 0.1 dB | 0.043 dB | 0.064 dB | 0.027 dB | 0.026 dB |
+| Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 8.17 MHz | 7.48 MHz | 8.99 MHz | 9.03 MHz |
+| CMFB phase margin (cmfb_loop) | 55 deg | 68.8 deg | 70.1 deg | 71.0 deg | 67.9 deg |
+| Bias settled after a 10 us ramp (startup) | 10 us | 5.86 us | 7.40 us | 3.94 us | 5.81 us |
+| Ready after the end of the ramp (startup, project row) | 10 us | 5.70 us | 6.69 us | 3.52 us | 5.72 us |
+| Ready after the bias cell's current settles (startup, project row) | 0 to 10 us | 5.56 us | 5.05 us | 3.52 us | 5.36 us |
+| Supply current (channel) | 300 uA at tt | 292.6 uA | 210.1 uA | 379.2 uA | 382.8 uA |
+| Input capacitance a side (amp_ac, project row) | 450 to 550 fF | 523 fF | 545 fF | 523 fF | 513 fF |
+| Least stack margin over 30 samples, schematic (headroom, project row) | 50 mV | 70.1 mV | 54.0 mV | 57.4 mV | 64.8 mV |
+| Stack margin without mismatch, schematic (headroom, project row) | 50 mV | 78.1 mV | 71.9 mV | 72.8 mV | 72.8 mV |
+| Least CMFB and bias cascode margin over 30 samples, schematic (headroom, project row) | 25 mV | 272 mV | 134 mV | 242 mV | 148 mV |
+| Sense-node common mode 10 us after the ramp (startup, project row) | 5 mV | -2.64 mV | -3.43 mV | -2.41 mV | -2.93 mV |
+| Sense-node operating point minus vcmi (sense_recovery, project row) | 10 mV | -0.23 mV | -0.34 mV | -0.46 mV | -0.65 mV |
+| Recovery of a step up / down to 1 mV (sense_recovery, project row) | 10 ms | 3.27 / 1.88 ms | 5.24 / 2.67 ms | 2.37 / 1.48 ms | 3.32 / 2.09 ms |
+| Bias network's noise share (noise, project row) | 1.5 nV/rtHz | 0.85 | 0.59 | 1.09 | 0.93 |
 
 The corners are tt at 1.8 V and 27 C, ss_cold at 1.7 V and -40 C with high
 resistors and capacitors, ff_hot at 1.9 V and 85 C with low ones, and ss_hot
 at 1.7 V and 85 C with low ones. The supply current and the full-scale gain
 are bound at tt only. At ss_cold, `signoff sim signoff/channel.toml
 power_order --corner ss_cold` brings `vm`, the clock pair and `vcmi` up last
-in turn. Read 20 us after the reset's release, every order gives 25.91 dB,
-0.05 dB below the 25.96 dB that the same bench reads as the channel bench
+in turn. Read 20 us after the reset's release, every order gives 25.70 dB,
+0.05 dB below the 25.76 dB that the same bench reads as the channel bench
 does. The
 crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst).
 Every stack device keeps 50 mV of margin in each of the 30 samples at the
@@ -94,8 +98,8 @@ cell alone:
 | Cell | Row | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
 | chop_mod (signoff/chop_mod.toml) | bridge-end settling to 1%, 20 ns | 1.72 ns | 2.13 ns | 1.70 ns | 2.44 ns |
-| amp_core (signoff/amp_core.toml) | bandwidth into the channel's load, 6 MHz | 8.37 MHz | 7.67 MHz | 9.19 MHz | 9.26 MHz |
-| chop_demod (signoff/chop_demod.toml) | injection at the filter output, abs(mean) + 3 sigma, 630 uV | 7.0 uV | 6.9 uV | 6.9 uV | 7.1 uV |
+| amp_core (signoff/amp_core.toml) | bandwidth into the channel's load, 6 MHz | 8.17 MHz | 7.48 MHz | 8.99 MHz | 9.03 MHz |
+| chop_demod (signoff/chop_demod.toml) | injection at the filter output, abs(mean) + 3 sigma, 630 uV | 6.3 uV | 5.9 uV | 6.6 uV | 6.2 uV |
 
 The layouts are drawn by the Magic Tcl scripts in layout/. amp_core is a
 first cut of 23,700 um2 with a sparse floorplan. Its input pair is a
@@ -137,13 +141,15 @@ make sim
 make test
 ```
 
-On one 8-core machine, `bash .ci/run` took 899 s of wall time, package
-installation included, and 76 CPU minutes (74.3 user, 1.7 system), against
-the specification's aim of 30 minutes. The ripple row reads the offset
-bench's own transients and adds no simulated time, and the full-scale bench
-now simulates 26 us in place of 201 us. The loop margin reads the stack
-margin's own transients, and the nominal stack margin and the filter's AC
-run add four short runs each, a few CPU seconds in all.
+On one 8-core machine, `bash .ci/run` took 1,113 s of wall time, package
+installation included, and 101 CPU minutes (99.6 user, 1.8 system), against
+the specification's aim of 30 minutes. The channel configuration's rows
+took 769 s and its planted faults 190 s. The servo's loop bench adds four
+AC runs of about 10 CPU-s each, and the channel and full-scale benches each
+add one operating point per run for their centred start. An offset sample
+costs about the same as before the servo (54 CPU-s for the nominal run and
+two samples at tt, 59 before). The rest of the rise from the previous
+landing's 899 s and 76 CPU minutes has not been broken down by bench.
 
 ## Layout of the project
 
