@@ -17,7 +17,7 @@ set wr_vecnames
 save v(xdut.dmp) v(xdut.dmn) v(aoutp) v(aoutn) v(outp) v(outn) i(vdd) v(inp) v(inn)
 
 * Take the centred sense-node and servo levels from an operating point at
-* dC = 0. The servo's sensing gates sit behind 1 Mohm and would otherwise
+* dC = 0. The servo's sensing gates sit behind 500 kohm and would otherwise
 * carry the static phase's output level into the first microseconds.
 alterparam dcap = 0
 reset

@@ -33,7 +33,7 @@ C {lab_pin.sym} 780 120 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 740 150 0 0 {name=l8 lab=vbp}
 C {lab_pin.sym} 780 180 0 1 {name=l9 lab=tail_mid}
 C {lab_pin.sym} 780 150 0 1 {name=l10 lab=vdd}
-T {1/16 of the bias unit over two stacked, about 30 nA} 700 210 0 0 0.2 0.2 {}
+T {two 1/16 devices in series, about 30 nA} 700 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1090 150 0 0 {name=MT2 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
