@@ -38,31 +38,44 @@ proc core_block {nets} {
     return core
 }
 
+# read the netlist that this run simulated
+set handle [open cells.spice]
+set text [string map {"\n+" " "} [read $handle]]
+close $handle
+
+# Return the ports of one subcircuit in cells.spice and the name and the
+# rest of the line of each of its instances.
+proc subcircuit {name} {
+    set ports {}
+    set instances {}
+    set inside 0
+    foreach line [split $::text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)\$" $line -> portList]} {
+            set inside 1
+            set ports [string tolower $portList]
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^(x\S+)\s+(.*)$} $line -> device rest]} {
+            lappend instances [string tolower $device] $rest
+        }
+    }
+    return [list $ports $instances]
+}
+
 # Map each device of the amp_core subcircuit that this run simulated. An
 # extracted resistor is a chain of strips joined by unnamed nets, so strips
 # that share such a net take the block of the whole chain.
 set devices [dict create]
-set ports {}
-set handle [open cells.spice]
-set text [string map {"\n+" " "} [read $handle]]
-close $handle
-set inside 0
-foreach line [split $text \n] {
-    if {[regexp -nocase {^\.subckt\s+amp_core\s+(.*)$} $line -> portList]} {
-        set inside 1
-        set ports [string tolower $portList]
-    } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
-        set inside 0
-    } elseif {$inside && [regexp -nocase {^(x\S+)\s+(.*)$} $line -> device rest]} {
-        set nets {}
-        foreach word [string tolower $rest] {
-            if {[string match sky130_fd_pr__* $word] || [string match *=* $word]} {
-                break
-            }
-            lappend nets $word
+lassign [subcircuit amp_core] ports instances
+foreach {device rest} $instances {
+    set nets {}
+    foreach word [string tolower $rest] {
+        if {[string match sky130_fd_pr__* $word] || [string match *=* $word]} {
+            break
         }
-        dict set devices [string tolower $device] [list $nets [string match -nocase *res_high_po* $rest]]
+        lappend nets $word
     }
+    dict set devices $device [list $nets [string match -nocase *res_high_po* $rest]]
 }
 if {![dict size $devices]} {
     error "no amp_core subcircuit in cells.spice"
@@ -176,14 +189,9 @@ foreach block [array names power] {
 
 # List the filter's resistors, so that one missing from the noise record fails
 set filterResistors {}
-set inside 0
-foreach line [split $text \n] {
-    if {[regexp -nocase {^\.subckt\s+lpf\s} $line]} {
-        set inside 1
-    } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
-        set inside 0
-    } elseif {$inside && [regexp -nocase {^(x\S+)\s.*res_high_po} $line -> device]} {
-        lappend filterResistors [string tolower $device]
+foreach {device rest} [lindex [subcircuit lpf] 1] {
+    if {[string match -nocase *res_high_po* $rest]} {
+        lappend filterResistors $device
     }
 }
 if {![llength $filterResistors]} {
