@@ -1,6 +1,6 @@
-saiga-chop bias cell in low-power mode and power-down, schematic device probes
+saiga-chop bias and amp_core levels in both modes, and power-down, schematic device probes
 
-.param lp_level=0 start_level=1 pd_on_ramp=0
+.param lp_level=0 start_level=1 pd_on_ramp=0 rl_test=0
 
 * gear integration, because trapezoidal steps ring in the currents of the supply-coupled capacitors
 .option method=gear
@@ -38,7 +38,7 @@ cw_inp inp 0 8f
 cw_inn inn 0 8f
 
 xbias bias_supply 0 vcmi vbp vbpcas vbnc vbn vgb ready lp pd bias
-xamp amp_supply 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
+xamp amp_supply 0 inp inn vcmi rst lp aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 xdemod vdd 0 clk clkb aoutp aoutn dmp dmn chop_demod
 xlpf dmp dmn outp outn 0 lpf
 
@@ -58,6 +58,9 @@ cw_vbnc vbnc 0 30f
 cw_vbn vbn 0 30f
 cw_vgb vgb 0 10f
 cw_ready ready 0 10f
+
+* differential test current through R_L, off except for its switch check
+itest aoutn aoutp {rl_test}
 
 * started state of the bias loop
 .nodeset v(vbp)={vdd-1.15} v(vbn)=0.7
@@ -91,6 +94,16 @@ foreach mode 0 1
   else
     let r = unit/$unit_normal
     echo "r = $&r"
+  end
+
+  * input pair's transconductance, whose ratio with r sets R_L's unit
+  let pair_gm_us = 1e6*@m.xamp.xmp1.msky130_fd_pr__pfet_01v8[gm]
+  echo "pair_gm_us$tag = $&pair_gm_us"
+  if $mode = 0
+    set gm_normal = $&pair_gm_us
+  else
+    let gm_ratio = pair_gm_us/$gm_normal
+    echo "gm_ratio = $&gm_ratio"
   end
 
   * bias lines and the levels that the resistors set
@@ -127,6 +140,32 @@ foreach mode 0 1
     echo "switch_r3_pct = $&switch_r3_pct"
     echo "switch_r4_pct = $&switch_r4_pct"
     echo "switch_r6_pct = $&switch_r6_pct"
+  end
+
+  * amp_core levels, each resistor with its low-power unit
+  let rsd_drop_mv = 1000*(v(xamp.tsr)-v(xamp.xls))
+  let ro1_drop_mv = 1000*(v(xamp.vhi)-v(xamp.vocm))
+  let ro2_drop_mv = 1000*(v(xamp.vocm)-v(xamp.vlo))
+  let rdeg_drop_mv = 1000*(v(xamp.eta)-v(xamp.etb))
+  let rl1_drop_mv = 1000*(v(aoutp)-v(cms))
+  let rl2_drop_mv = 1000*(v(aoutn)-v(cms))
+  echo "rsd_drop_mv$tag = $&rsd_drop_mv"
+  echo "ro1_drop_mv$tag = $&ro1_drop_mv"
+  echo "ro2_drop_mv$tag = $&ro2_drop_mv"
+  echo "rdeg_drop_mv$tag = $&rdeg_drop_mv"
+  echo "rl1_drop_mv$tag = $&rl1_drop_mv"
+  echo "rl2_drop_mv$tag = $&rl2_drop_mv"
+
+  * amp_core's closed switches against their resistors, in percent
+  if $mode = 0
+    let switch_rsd_pct = 100*(v(xamp.tsr)-v(xamp.rsd_tap))/(v(xamp.rsd_tap)-v(xamp.xls))
+    let switch_ro1_pct = 100*(v(xamp.vhi)-v(xamp.ro1_tap))/(v(xamp.ro1_tap)-v(xamp.vocm))
+    let switch_ro2_pct = 100*(v(xamp.ro2_tap)-v(xamp.vlo))/(v(xamp.vocm)-v(xamp.ro2_tap))
+    let switch_rdeg_pct = 100*(v(xamp.deg_tap)-v(xamp.eta))/(v(xamp.etb)-v(xamp.deg_tap))
+    echo "switch_rsd_pct = $&switch_rsd_pct"
+    echo "switch_ro1_pct = $&switch_ro1_pct"
+    echo "switch_ro2_pct = $&switch_ro2_pct"
+    echo "switch_rdeg_pct = $&switch_rdeg_pct"
   end
 
   * sense-node bias: replica current and one bias device's resistance
@@ -183,6 +222,19 @@ foreach mode 0 1
   echo "margin_mv_xm14$tag = $&margin"
   let worst = min(worst, margin)
   echo "bias_margin_mv$tag = $&worst"
+
+  * R_L carries no DC current while the outputs balance, so its switches are
+  * read from a second operating point with 1 uA driven from aoutn to aoutp
+  if $mode = 0
+    alterparam rl_test = 1u
+    reset
+    op
+    let switch_rl1_pct = 100*(v(xamp.rl1_tap)-v(cms))/(v(aoutp)-v(xamp.rl1_tap))
+    let switch_rl2_pct = 100*(v(cms)-v(xamp.rl2_tap))/(v(xamp.rl2_tap)-v(aoutn))
+    echo "switch_rl1_pct = $&switch_rl1_pct"
+    echo "switch_rl2_pct = $&switch_rl2_pct"
+    alterparam rl_test = 0
+  end
 end
 
 * power-down from 5 to 35 us and wake-up, in each mode

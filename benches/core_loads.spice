@@ -15,8 +15,10 @@ rclkb clkb_src clkb 200
 vrst rst_src 0 0
 rrst rst_src rst 1k
 
-* normal mode, powered up
-xbias vdd 0 vcmi vbp vbpcas vbnc vbn vgb ready 0 0 bias
+* mode input, lp_level from the deck, powered up
+vlp lp_src 0 {lp_level*vdd}
+rlp lp_src lp 1k
+xbias vdd 0 vcmi vbp vbpcas vbnc vbn vgb ready lp 0 bias
 xdemod vdd 0 clk clkb aoutp aoutn dmp dmn chop_demod
 xlpf dmp dmn outp outn 0 lpf
 

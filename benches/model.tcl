@@ -51,10 +51,23 @@ proc simulate {folder} {
     set handle [open $log]
     set text [read $handle]
     close $handle
+    # A failed stepping method counts only when no later one completes,
+    # because ngspice goes on from dynamic gmin stepping to true gmin and
+    # source stepping for the same operating point.
+    set stepping ""
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|failed|aborted|timestep too small} $line]} {
+        if {[regexp -nocase {stepping failed} $line]} {
+            set stepping [string trim $line]
+        } elseif {[regexp -nocase {stepping completed} $line]} {
+            set stepping ""
+        } elseif {$stepping ne "" && [regexp -nocase {transient op} $line]} {
+            error "ngspice reported \"$stepping\" in $log and fell back to a transient operating point"
+        } elseif {[regexp -nocase {^\s*error|failed|aborted|timestep too small} $line]} {
             error "ngspice reported \"[string trim $line]\" in $log"
         }
+    }
+    if {$stepping ne ""} {
+        error "ngspice reported \"$stepping\" in $log with no stepping completed after it"
     }
     return $log
 }

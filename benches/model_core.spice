@@ -1,5 +1,6 @@
 saiga-chop core parameters for the model
 
+.param lp_level=0
 .include benches/core_loads.spice
 
 * differential drive at the sense nodes, the negative side mirrored
@@ -7,7 +8,7 @@ vcm cm 0 0.15
 vdiff inp cm dc 0 ac 0.5
 emirror cm inn inp cm 1
 
-xamp vdd 0 inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
+xamp vdd 0 inp inn vcmi rst lp aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 
 * servo integrator hold, open until the operating point is known
 .param hold_ohm=1e15 hold_level=0

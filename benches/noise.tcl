@@ -5,7 +5,6 @@ lappend auto_path [file join $root scripts]
 package require saiga::measure 1.0
 cd $env(SIGNOFF_DIR)
 
-set period 1e-6
 set harmonics {1 3 5 7}
 set blocks {
     bias      {xbias.}
@@ -166,8 +165,18 @@ foreach phase {1 2} {
     set core [saiga::measure::wave::read noise_core_$phase.txt]
     lassign [saiga::measure::wave::vector $core onoise_spectrum] coreFrequency total
     if {$frequency ne $coreFrequency || [llength $frequency] != 7} {
-        error "noise_gain_$phase.txt and noise_core_$phase.txt must both hold 1 to 7 MHz in 1 MHz steps"
+        error "noise_gain_$phase.txt and noise_core_$phase.txt must both hold the chopping frequency and its next six multiples"
     }
+
+    # Take the chop period from the deck's sweep, whose first point is the
+    # chopping frequency, so that each mode's deck sets it once.
+    set fchop [lindex $frequency 0]
+    foreach f $frequency k {1 2 3 4 5 6 7} {
+        if {abs($f - $k * $fchop) > 1e-6 * $f} {
+            error "noise_gain_$phase.txt holds $f Hz where $k times the chopping frequency $fchop Hz was expected"
+        }
+    }
+    set period [expr {1.0 / $fchop}]
     set folded [dict create]
     foreach k $harmonics {
         set row [expr {$k - 1}]

@@ -4,6 +4,7 @@ saiga-chop one mismatch draw across the offset bench's polarities
 
 .param dcap=2f pdiff=0
 
+.param lp_level=0 tchop=1u
 .include benches/channel_drive.spice
 
 * filter preset

@@ -7,10 +7,10 @@ cd $env(SIGNOFF_DIR)
 
 # Read PREFIX_1.txt and PREFIX_-1.txt, named by the first argument. The
 # channel output is vd or vo; va, idd and the ripple of vo are used where
-# a record has them.
-lassign $argv prefix vin start offset_figure
-set period 1e-6
-set edge 0.501e-6
+# a record has them. The chop period defaults to 1 us.
+lassign $argv prefix vin start offset_figure period
+if {$period eq ""} {set period 1e-6}
+set edge [expr {$period / 2 + 1e-9}]
 set count 4
 
 # average each polarity's record over whole periods

@@ -24,19 +24,26 @@ rclkb clkb_src clkb 200
 vrst rst_src 0 pwl(0 0 1u 0 11u {r1*vdd} {t_rst} {r1*vdd} {t_rst+2n} 0)
 rrst rst_src rst 1k
 
+* normal mode, powered up
+vlp lp_src 0 0
+rlp lp_src lp 1k
+vpd pd_src 0 0
+rpd pd_src pd 1k
+
 * sensor half-bridge and dummy
 cbridge_a exc_a inp {100f+dcap}
 cbridge_b exc_b inp {100f-dcap}
 cpar inp 0 300f
 cdummy inn 0 500f
 
-xdut vdd 0 clk clkb vm vcmi rst exc_a exc_b inp inn aoutp aoutn outp outn channel
+xdut vdd 0 clk clkb vm vcmi rst lp pd ready exc_a exc_b inp inn aoutp aoutn outp outn channel
 
 * output loads
 cload_ap aoutp 0 1p
 cload_an aoutn 0 1p
 cload_op outp 0 1p
 cload_on outn 0 1p
+cload_ready ready 0 50f
 
 * filter preset, used by the reference only
 .ic v(outp)={pcm+pdiff/2} v(outn)={pcm-pdiff/2}

@@ -30,10 +30,15 @@ Pins
 Pin           Direction  Function
 ============  =========  ===================================================
 vdd, vss      supply     1.7 to 1.9 V
-clk, clkb     input      1 MHz chopping clock and its complement, 0 to vdd
+clk, clkb     input      1 MHz chopping clock and its complement (500 kHz
+                         with ``lp`` high), 0 to vdd
 vm            input      0.6 V bridge excitation
 vcmi          input      0.15 V input common mode
 rst           input      high holds both sense nodes at ``vcmi``
+lp            input      high selects low-power mode
+pd            input      high powers the channel down, and wins over ``lp``
+                         and ``rst``
+ready         output     high once the bias has settled, in either mode
 exc_a, exc_b  output     bridge ends, driven between vss and vm
 inp           input      sense node
 inn           input      dummy node, 500 fF to vss
@@ -55,7 +60,10 @@ Quantity               Condition
 =====================  =====================================================
 Supply                 1.7 to 1.9 V
 Temperature            -40 to 85 C
-Chopping clock         1 MHz, 50% duty, through 200 ohm, 2 ns edges
+Chopping clock         1 MHz (500 kHz in low-power mode), 50% duty, through
+                       200 ohm, 2 ns edges
+Mode inputs            rst, lp and pd through 1 kohm with 2 ns edges, and
+                       50 fF on ready
 vm                     0.6 V through 50 ohm
 vcmi                   0.15 V through 10 kohm
 Sensor                 C0 = 100 fF a arm, Cp = 300 fF at the sense node
@@ -97,6 +105,51 @@ at ss_cold).
    :alt: Supply, ready, bias and amplifier currents, and the sense-node common
          mode during a 10 us supply ramp at tt and ss_cold
 
+Low-power mode
+--------------
+
+Raise ``lp`` to halve the supply current. The figures in this section and
+the next come from the CI run on 0959390. The bias cell switches a second
+unit into R_B, so every bias current falls to 0.42 to 0.44 of its normal
+value, and every resistor that sets a level from a mirrored current switches
+a unit with it, so the telescopic stack keeps its margins. The load R_L
+gains a unit that keeps the gain within 0.04 dB of the normal mode's at
+every corner. Run the chopping clock at 500 kHz in this mode, because the
+amplifier's output pole halves with its current, and change ``lp`` and the
+clock rate together at a chop-period boundary. The output settles to 1% of
+its new value 25 to 90 us after the change (tt and ss_cold).
+
+The noise rises to 12.5 nV/rtHz at tt, because the devices' currents fall
+while their widths stay, and the bandwidth into the channel's load is
+3.3 to 3.9 MHz. Every other figure is in the characteristics table below, with its
+spread over the four corners.
+
+Power-down
+----------
+
+Raise ``pd`` to stop every current. The bias loop is held off and its
+start-up cannot kick, ``ready`` falls, both sense nodes are held at
+``vcmi``, and the servo stops with the bias. The channel then draws
+46 nA or less at every corner, and both outputs fall toward ``vss`` (about 51 mV at tt
+18 us after ``pd`` rose). ``pd`` wins over ``lp`` and ``rst``. After ``pd``
+falls, ``ready`` rises about 10 us later and releases the sense nodes. The
+channel output is then within 1% of its settled value 85 to 125 us after the
+wake-up into normal mode and 64 to 86 us into low-power mode. The sense nodes
+start at ``vcmi``, not centred, and the servo removes the level that this
+leaves at the amplifier outputs. The servo's own nodes drift to ``vdd`` in
+power-down and come back slowly, so for at least 200 us after a wake-up or
+a power-up the amplifier outputs are pushed apart and the output ripple
+exceeds 0.3 mV, although the averaged output is settled. Allow for it, or
+average the output over whole chop periods in that time.
+
+================  ====  ====  =========================================
+Mode              pd    lp    Supply current at tt
+================  ====  ====  =========================================
+Normal            0     0     292.6 uA
+Low-power         0     1     126.5 uA
+Power-down        1     any   1.1 nA
+================  ====  ====  =========================================
+
 Electrical characteristics
 --------------------------
 
@@ -125,10 +178,12 @@ sense node that is not yet centred, as just after a release. The offset
 servo removes the amplifier's own output offset from that excursion, and
 the output common mode spreads with a sigma of 8 to 9 mV.
 
-Every value in the table comes from ``make signoff``, which runs ``signoff
-run`` on each configuration in signoff/. ``bash .ci/run`` calls it on every
-landing, and the table is the one it left for the commit that carries this
-file.
+The table is generated from the values that ``signoff run`` leaves for each
+configuration. ``bash .ci/run`` makes it on every landing. The committed
+table comes from the CI run on 0959390 for the channel rows, and from
+``signoff sim signoff/channel.toml model --corner C`` and ``signoff run
+signoff/probes.toml`` on the commit after it for the model and probe rows,
+because that CI run stopped on the model bench before the probe rows.
 
 Typical curves
 --------------
@@ -263,14 +318,15 @@ so out of reset its sense nodes keep their DC.
 Sign-off and generated files
 ----------------------------
 
-The channel has no logic, because both clock phases and ``rst`` come from the
-system, so it has no OpenROAD flow and no logic fault. Two circuit faults are
-planted in the bias cell, which stays schematic: a cut start-up path, caught
-by the start-up row, and R_B with one of its two units left out, caught by
-the channel gain row and the model's own gain row at every corner. The stack
-margin row would catch it too, but that row misses at ff_hot without the
-fault, so the fault stays open beside it. The layout fault, one input-pair finger wired to the other side,
-is caught by amp_core's LVS.
+The channel has no logic, because both clock phases and the mode inputs come
+from the system, so it has no OpenROAD flow and no logic fault. Three
+circuit faults are planted in the bias cell, which stays schematic: a cut
+start-up path, caught by the start-up row; R_B with one of its two units
+left out, caught by the channel gain row and the model's own gain row at
+every corner and by the stack margin row without mismatch; and R_B's
+low-power switch driven from the inverted mode line, caught by the
+low-power supply row. The layout fault, one input-pair finger wired to the
+other side, is caught by amp_core's LVS.
 
 These files are generated from what the last ``make signoff`` left in
 build/signoff, and are committed with their generators:

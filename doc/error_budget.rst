@@ -260,3 +260,51 @@ ss_hot against the 0.3 mV row (``ripple`` row, ``signoff sim
 signoff/channel.toml offset --corner C --samples 30``). The residual leaves
 about 0.03 mV of that, and most of the rest is the demodulated settling
 edges of the signal itself.
+
+Low-power mode
+--------------
+
+With ``lp`` high the bias current falls to r of normal, and R_L grows from
+60 um to 131 um. The gain keeps its normal value only if the load's ratio
+makes up for the transconductance, the capacitive division and the
+settling at 500 kHz together. The terms at tt come from the bias_modes bench
+(schematic) and from amp_ac, amp_ac_lp, mode_step and noise_lp (extracted)
+in the CI run on 0959390, as do the figures below:
+
+========================  ===========  ===========  ==========
+Term                      Normal       Low power    Ratio
+========================  ===========  ===========  ==========
+Bias current ratio r                                0.431
+Pair gm                   1647 uS      759 uS       0.461
+R_L                       60 um        131 um       2.183
+Cin a side                525 fF       484 fF
+Bandwidth                 8.14 MHz        3.59 MHz
+Settling loss 4 tau / T   0.078        0.089
+Channel gain (mode_step)  25.83 dB         25.79 dB         -0.036 dB
+========================  ===========  ===========  ==========
+
+gm R_L alone would put the low-power gain 0.06 dB above normal, the smaller
+Cin another 0.35 dB, and the slower settling takes 0.10 dB off. The rest,
+about -0.34 dB, is the load of the filter and the servo, which stay the
+same while R_L doubles. That is why R_L's unit was set from the extracted
+gain of both modes rather than from these ratios. The step is -0.036 to +0.013 dB
+at the four corners.
+
+The supply current in low-power mode is 126.5 uA at tt (``mode_step``,
+``idd_lp_ua``), against 135 uA. bias draws 12.3 uA and amp_core 109.3 uA
+(bias_modes, schematic), and the servo and the sense-node legs the rest.
+
+The chopped input noise is 12.52 nV/rtHz at tt (noise_lp), against 25 nV/rtHz.
+Every device runs at about 0.43 of its normal current at the same width,
+so the sinks give 9.60, the pair 5.36, the filter 4.86 and the
+servo 2.55 nV/rtHz. The ripple over 30 samples is 0.180 mV at worst, where the
+residual's triangle doubles with the period.
+
+Power-down
+----------
+
+With ``pd`` high every bias line is forced to its rail, so only leakage
+flows: 0.99 to 1.37 nA in normal mode and 0.99 to 46.2 nA with ``lp`` high over the four
+corners (wake_up and wake_up_lp, a transient with the supply ramped while
+``pd`` is high). Its cause at ff_hot with ``lp`` high, the largest, has
+not been traced to a device.

@@ -608,3 +608,89 @@ saturated, and eight times the area (four 8/1 fingers a side, one ABBA row)
 took the CM sigma at ff_hot from 14.0 to 11.1 mV on its own and to 8.0 mV
 with the arrayed reference.
 
+
+Servo nodes slewing back after power-down (open)
+------------------------------------------------
+
+With no current in power-down, every servo node drifts to ``vdd``. When
+``pd`` falls, the bias and ``ready`` are back within about 10 us, but the
+servo's nodes come back with nanoamperes into picofarads. At tt ``vref``
+takes about 90 us to reach its level, ``int`` falls at 5.5 mV/us and is
+still 0.65 V above ``vref`` 120 us after the wake-up, and in low-power mode
+``mirror`` stays near ``vdd`` for more than 200 us. Meanwhile the correcting
+pair drives the amplifier outputs about 86 mV apart at tt, and the channel
+output ripple stays above 0.3 mV for the whole 200 us after the wake-up in
+both modes at every corner (``wake_ripple_us`` 200.5 on the schematic). The
+same happens at every power-up. The averaged output still settles within 1%,
+because the demodulator moves the amplifier's DC to the chopping frequency,
+so the wake-up rows are met (67 to 123 us on the schematic at the four
+corners in both modes).
+
+Two presets failed on the way, each tried with the servo, bias and amplifier
+woken from power-down with the clock static:
+
+1. ``int`` tied to ``vref`` and the three nodes pulled to ground while
+   ``ready`` was low. The stacks then recover from below at different rates,
+   since ``int`` is charged by the MO copy of the mirror's recovery current,
+   and ``int`` fell 130 mV behind ``vref``.
+2. A pull-down that stopped near the reference level. The pair's drains have
+   almost no capacitance of their own, so a rise of the pair's gate-source
+   voltage (the bias starting, or the pair's source settling after the
+   release) kicked them up by volts through the pair's charge partition.
+   The cascodes then stayed off, and the integrator stood still, for 10 to
+   50 us.
+
+A third preset took ``ready`` into the servo and, while it was low, tied
+``int`` and ``mirror`` to ``vref`` through transmission gates, pulled the
+three down to the reference level through a replica of the MR stack, held
+the pair's drains at ``vdd`` and its source low, and doubled the pair's
+tail. On the schematic the ripple then fell below 0.3 mV 26.5 to 90.5 us
+after the wake-up at the four corners in both modes. The whole CI run on
+that design failed, and the servo is back at its earlier schematic:
+
+- the model's core deck found no operating point at any corner (dynamic
+  gmin stepping failed);
+- over 30 samples, two ss_cold samples left a servo residual of about
+  19 mV and 0.88 mV of ripple in normal mode, and low-power samples up to
+  26 mV and 3.6 mV, with operating points that converged only through the
+  transient fallback;
+- the doubled tail took the low-power loop's phase margin to 58.8 deg at
+  ff_hot with amp_core extracted, against 60.
+
+The preset has to keep every servo node defined in the operating point as
+well, which these ties did not. The ripple after a wake-up is listed in
+signoff/pending until a preset passes the whole run.
+
+Low-power current ratio with an equal R_B unit
+----------------------------------------------
+
+With R_B's low-power unit equal to R_B (R7 and R8 at 136.4 um), the bias
+current fell only to 0.48 to 0.50 of normal, close to the weak-inversion
+value, and not to the 0.44 expected at the pair's inversion level. The whole channel would then draw about 143 uA at tt in low-power
+mode, against 135 uA. R7 and R8 are now 177.3 um (1.3 times R2), and R12,
+R6's unit, is 240.5 um (1.3 times R6), so that R6/2 keeps its ratio to R_B
+and ``ready`` still rises in low-power mode. The ratio r is 0.418 to 0.440
+over the four corners and the channel draws 126.5 uA at tt (``signoff sim
+signoff/channel.toml bias_modes --corner C --schematic``, ``mode_step``).
+
+Low-power gain with R_L's unit sized from the current ratio
+-----------------------------------------------------------
+
+A load unit of 63.5 um, sized from the current ratio and the pair's
+transconductance ratio (0.461 at tt), left the low-power gain 0.30 to
+0.36 dB under the normal mode's on the schematic. The output pole and the
+filter's load do not scale with the bias, so the gain does not follow
+gm R_L alone. At 68.5 um the extracted step was still -0.16 dB at tt. The
+unit is now 71 um, set from the extracted ``mode_step`` runs, and the step
+is -0.04 to +0.01 dB at the four corners.
+
+Load switch over 1% at ss_hot
+-----------------------------
+
+R_L carries almost no DC current while the outputs balance, so its switch
+was first judged by its small-signal resistance. Read with 1 uA driven
+between the outputs (bias_modes), the W 16 um switch dropped 1.004% of
+RL1L's voltage at ss_hot, and RSD's W 40 um switch 0.997%. They are now
+W 18 um and W 48 um, at 0.89% and 0.83%. Widening RDEG's switch to W 32 um
+as well grew its row into RDEG's gate strap, and LVS found ``etb`` shorted
+to ``lp``. It stays W 28 um, at 0.96% of RDEGL at ss_hot.

@@ -354,6 +354,17 @@ puts "amp_core: placing the loads"
 set y [expr {$y - 2.5 - 20.29}]
 set rl [resistors RL 1p41 1.41 15 -9.775 $y {D A B B A A B B A D}]
 
+# place the low-power load units and their switches
+# RL1L and RL2L are four strips a side, drawn like RL left of the sinks.
+# Each switch finger is a group of its own, since the generator alternates
+# the gate contacts of 0.15 um fingers and spaces them wider than row expects.
+set rl_unit 71
+set rll [resistors RLL 1p41 1.41 [expr {$rl_unit / 4.0}] -44.4 75.5 {D A B B A A B B A D}]
+set msl [row nfet_01v8_lvt 9 0.15 -36.5 63.5 vss [list \
+    {MSL1a 1 {cms rl1_tap} {lp_n:t}} {MSL1b 1 {rl1_tap cms} {lp_n:t}} \
+    {MSL2a 1 {cms rl2_tap} {lp_n:t}} {MSL2b 1 {rl2_tap cms} {lp_n:t}}] \
+    {cms 1.5 rl2_tap 4.0 rl1_tap 6.5}]
+
 # place the NMOS cascodes
 # MN1 and MN2 share no node, so every unit of two fingers has its own
 # diffusion and ring.
@@ -411,13 +422,33 @@ set moh [row pfet_01v8_lvt 12 0.35 16.86 $y vhi \
 set mls [row pfet_01v8_lvt 12 0.35 21.72 $y xls \
     [list [list MLS 3 {*}[fingers {D A D} xls {A {vbpc vbpc:t}}]]] {xls 3.0 vbpc 9.0}]
 
-# place RSD and the divider
-set rsd [resistors RSD 1p41 1.41 15 30.0 150.0 {D A A A A A A A A A A D}]
+# place RSD and its switch
+# RSDL is the first five strips of the chain and RSD the last five, so
+# rsd_tap is the join at the top between them.
+set rsd [resistors RSD 1p41 1.41 30 30.0 150.0 {D A A A A A A A A A A D}]
+set mssd [row pfet_01v8_lvt 12 0.35 33.0 186.6 vdd \
+    [list {MSSD 4 {tsr rsd_tap tsr rsd_tap tsr} {lp:t lp:t lp:t lp:t}}] \
+    {tsr 1.5 rsd_tap 5.0 vdd 8.5}]
+
+# place the divider
 # One array takes one strip length. RO1 is ten 23.6 um strips (236 um), and
-# RO2 is ten more plus the 28 um strip of ROT below the array (264 um).
+# RO2 is ten more plus the 28 um strip B of ROT below the array (264 um).
+# ROL above holds RO1L and RO2L the same way, and RO2L ends in strip L of
+# ROT.
 set ro [resistors RO 0p35 0.35 23.6 30.0 60.0 \
     {D A B B A A B B A A B B A A B B A A B B A D}]
-set ro_tail [resistors ROT 0p35 0.35 28 44.94 24.71 {D B D}]
+set rol [resistors ROL 0p35 0.35 23.6 30.0 96.0 \
+    {D A B B A A B B A A B B A A B B A A B B A D}]
+set ro_tail [resistors ROT 0p35 0.35 28 44.94 24.71 {D B L D}]
+
+# place the divider switches
+set mso1 [row pfet_01v8_lvt 8 0.35 31.0 131.0 vdd [list {MSO1 1 {ro1_tap vhi} {lp:t}}] {vdd 5.5}]
+set mso1n [row nfet_01v8_lvt 2 0.15 34.0 131.0 vss [list {MSO1N 1 {ro1_tap vhi} {lp_n:t}}] {}]
+set mso2 [row nfet_01v8_lvt 2 0.15 40.0 19.5 vss [list {MSO2 1 {vlo ro2_tap} {lp_n:b}}] {}]
+
+# place the lp inverter
+set mli1 [row pfet_01v8 1 0.15 42.0 136.0 vdd [list {MLI1 1 {vdd lp_n} {lp:t}}] {}]
+set mli2 [row nfet_01v8 0.5 0.15 42.0 131.0 vss [list {MLI2 1 {vss lp_n} {lp:t}}] {}]
 
 puts "amp_core: placing the common-mode feedback"
 
@@ -434,7 +465,12 @@ set me4 [row pfet_01v8_lvt 8 1 -31.0 $y vdd [list [list ME4a 4 {*}$me4_unit] \
     [list ME4b 4 {*}$me4_unit]] {etb 1.5 vdd 4.0 vcmfb 6.5}]
 set me3b [row pfet_01v8_lvt 8 1 -18.4 $y vdd [list [list ME3b 4 {*}$me3_unit]] \
     {eta 1.5 vdd 4.0 ed1 6.5}]
-set rdeg [resistors RDEG 0p69 0.69 20 -36.6 130.0 {D A A D}]
+
+# place the degeneration and its switch
+# RDEG is chain A and RDEGL chain B, joined at etb in the middle.
+set rdeg [resistors RDEG 0p69 0.69 20 -36.9 130.0 {D A A A A B B B B D}]
+set msdeg [row pfet_01v8_lvt 14 0.35 -34.0 111.0 vdd \
+    [list {MSDEG 2 {eta deg_tap eta} {lp:t lp:t}}] {eta 3.0 vdd 7.0 deg_tap 11.0}]
 
 # place the CMFB loads
 set me56 [row nfet_01v8 8 4 -55.0 100.0 vss \
@@ -527,9 +563,28 @@ column 4.725 [list b:[at c1b outn] s:[at rl bottom] b:[at n1 outn] b:[at n2 outn
 column 6.615 [list b:[at c2a outp] s:[at rl bottom] b:[at n1 outp] b:[at n2 outp]]
 column -4.725 [list b:[at c2b outp] p:[at rl bottom] b:[at n1 outp] b:[at n2 outp]]
 
-# tap the load midpoint
-rect m1 -6.735 [expr {[at rl bottom] - 0.3}] -4.605 [expr {[at rl bottom] + 0.3}]
-column -5.67 [list s:[at rl bottom] p:82.3]
+# take the load taps to their low-power units
+# rl1_tap leaves RL along its heads and rl2_tap below its ring. Both drop
+# beside the units and enter their heads from below.
+via1 -6.615 [at rl bottom]
+wire2 -6.615 [at rl bottom] -22.3 [at rl bottom]
+column -22.3 [list b:[at rl bottom] b:76.1]
+wire2 -22.3 76.1 -28.01 76.1
+column -28.01 [list b:[at msl rl1_tap] b:76.1 s:[at rll bottom]]
+wire2 -35.49 [at msl rl1_tap] -28.01 [at msl rl1_tap]
+
+via1 -4.725 [at rl bottom]
+wire2 -4.725 [at rl bottom] -4.725 82.3
+wire2 -4.725 82.3 -23.3 82.3
+column -23.3 [list b:82.3 b:75.3]
+wire2 -23.3 75.3 -29.9 75.3
+column -29.9 [list b:[at msl rl2_tap] b:75.3 s:[at rll bottom]]
+wire2 -32.33 [at msl rl2_tap] -29.9 [at msl rl2_tap]
+
+# join cms at the far ends of the units
+rect m1 -41.36 [expr {[at rll bottom] - 0.3}] -39.23 [expr {[at rll bottom] + 0.3}]
+wire2 -40.3 [at msl cms] -35.93 [at msl cms]
+column -40.3 [list b:[at msl cms] s:[at rll bottom]]
 
 # join the sink nodes
 foreach x {-1.2 -3.4} {
@@ -559,11 +614,18 @@ column 16.0 [list b:[at n1 vss] b:[at mrc vss] r:212.6]
 
 puts "amp_core: wiring the replicas"
 
-# route tsr to MRP and RSD
+# route tsr to MRP, RSD and MSSD
 wire2 [at mrp x1] [at mrp tsr] 19.31 [at mrp tsr]
 column 19.31 [list b:[at t2 tsr] b:[at mrp tsr] b:[at rsd bottom]]
 wire2 19.31 [at rsd bottom] 33.16 [at rsd bottom]
 via1 33.16 [at rsd bottom]
+wire2 19.31 [at t2 tsr] 31.5 [at t2 tsr]
+wire2 31.5 [at t2 tsr] 31.5 [at mssd tsr]
+wire2 31.5 [at mssd tsr] 33.57 [at mssd tsr]
+
+# join rsd_tap to MSSD
+wire2 35.49 [at mssd rsd_tap] 41.665 [at mssd rsd_tap]
+column 41.665 [list b:[at mssd rsd_tap] s:[at rsd head]]
 
 # route xls to MLS
 column 50.17 [list s:[at rsd bottom] r:[at mls xls]]
@@ -580,32 +642,64 @@ column 18.0 [list b:[at t1b oc] b:[at t2 oc]]
 wire2 17.91 [at t1a rtc] 20.2 [at t1a rtc]
 column 20.2 [list b:[at t1a rtc] b:[at t2 rtc]]
 
-# route vhi to MOH and RO1
+# route vhi to MOH, RO1L and the divider switches
 wire2 20.7 [at t2 vhi] 23.61 [at t2 vhi]
 wire2 [at moh x1] [at moh vhi] 20.9 [at moh vhi]
-column 20.9 [list b:[at t2 vhi] b:[at moh vhi] r:95.0]
+column 20.9 [list b:[at t2 vhi] b:133.3 b:[at moh vhi] b:[at rol bottom]]
+wire2 20.9 [at rol bottom] 31.57 [at rol bottom]
+via1 31.57 [at rol bottom]
+wire2 20.9 133.3 35.01 133.3
+via1 32.21 133.3
+via1 35.01 133.3
 
-# enter RO1 from beside the divider
-# The head is at the bottom of the strip, so a trunk straight down from
-# the rail would cross the strip.
-rail 95.0 20.9 49.9
+# join ro1_tap beside the divider
+# The heads are at the bottom of the strips, so the trunk runs outside
+# the arrays and enters each head from the side.
 via1 47.34 [at ro bottom]
 wire2 47.34 [at ro bottom] 49.9 [at ro bottom]
-column 49.9 [list r:95.0 b:[at ro bottom]]
+via1 47.34 [at rol bottom]
+wire2 47.34 [at rol bottom] 49.9 [at rol bottom]
+column 49.9 [list b:[at ro bottom] b:[at rol bottom] r:126.3]
+rail 126.3 37.0 49.9
+column 37.0 [list r:126.3 b:132.3]
+wire2 31.57 132.3 37.0 132.3
+via1 31.57 132.3
+via1 34.57 132.3
 
 # continue RO2 into its tail strip
 column 46.51 [list s:[at ro bottom] s:[at ro_tail head]]
 
-# route vlo to MOL, MOS and RO2
+# continue RO2L into its tail strip
+column 46.51 [list s:[at rol bottom] r:92.0]
+rail 92.0 46.51 51.0
+column 51.0 [list r:92.0 b:[at ro_tail head]]
+wire2 47.34 [at ro_tail head] 51.0 [at ro_tail head]
+via1 47.34 [at ro_tail head]
+
+# route vlo to MOL, MOS, RO2L and MSO2
 wire2 19.17 [at n1 vlo] 24.5 [at n1 vlo]
 wire2 24.5 [at ms1 vlo] 26.88 [at ms1 vlo]
-column 24.5 [list b:[at n1 vlo] b:[at ms1 vlo] r:[at ro_tail bottom]]
-rail [at ro_tail bottom] 24.5 46.51
-column 46.51 [list r:[at ro_tail bottom] s:[at ro_tail bottom]]
+column 24.5 [list b:[at n1 vlo] b:[at ms1 vlo] r:[at ro_tail bottom] r:92.0]
+rail 92.0 24.5 32.4
+column 32.4 [list r:92.0 s:[at rol bottom]]
+rail [at ro_tail bottom] 24.5 40.57
+column 40.57 [list r:[at ro_tail bottom] s:20.75]
 
-# feed MOL from vdd
+# join ro2_tap to MSO2
+# The two sides of MSO2 are tapped at different heights to keep their
+# metal2 apart.
+rect m1 46.39 [expr {[at ro_tail bottom] - 0.3}] 47.46 [expr {[at ro_tail bottom] + 0.3}]
+via1 46.9 [at ro_tail bottom]
+wire2 46.9 [at ro_tail bottom] 46.9 21.85
+wire2 41.01 21.85 46.9 21.85
+via1 41.01 21.85
+
+# feed MOL, MSO1 and MLI1 from vdd
 wire2 20.46 [at n1 vdd] 26.2 [at n1 vdd]
-column 26.2 [list b:[at n1 vdd] r:211.0]
+column 26.2 [list b:[at n1 vdd] b:[at mso1 vdd] r:211.0]
+wire2 26.2 [at mso1 vdd] 42.0 [at mso1 vdd]
+via1 42.0 [at mso1 vdd]
+tie_to_ring 42.0 42.57 [at mli1 mid]
 
 # join MLN to MLS2
 wire2 -22.5 [at n1 lsn] -19.17 [at n1 lsn]
@@ -614,24 +708,37 @@ column -22.5 [list b:[at n1 lsn] b:[at ms1 lsn]]
 
 puts "amp_core: wiring the common-mode feedback"
 
-# feed eta from ME1 to ME3 and RDEG
+# feed eta from ME1 to ME3, RDEG and MSDEG
 # The left trunk runs outside RDEG and enters its head from the side, to
 # keep metal off the resistor body.
+set rdeg_eta [lindex [at rdeg A] 0]
 wire2 -38.5 [at t1a eta] -23.07 [at t1a eta]
 wire2 -38.5 [at me3a eta] -36.73 [at me3a eta]
-via1 -34.52 [at rdeg bottom]
-wire2 -38.5 [at rdeg bottom] -34.52 [at rdeg bottom]
-column -38.5 [list b:[at t1a eta] b:[at me3a eta] b:[at rdeg bottom]]
+via1 $rdeg_eta [at rdeg bottom]
+wire2 -38.5 [at rdeg bottom] $rdeg_eta [at rdeg bottom]
+wire2 -38.5 [at msdeg eta] -32.15 [at msdeg eta]
+column -38.5 [list b:[at t1a eta] b:[at me3a eta] b:[at rdeg bottom] b:[at msdeg eta]]
 column -17.4 [list b:[at t1a eta] b:[at me3b eta]]
 
 # feed etb from ME7 to ME4 and RDEG
+# etb reaches the middle of RDEG from below, since a trunk down its right
+# side would cross RDEGL.
 wire2 -29.785 [at t1a etb] -19.2 [at t1a etb]
-column -29.785 [list b:[at t1a etb] b:[at me4 etb] b:[at rdeg bottom]]
-via1 -33.35 [at rdeg bottom]
-wire2 -33.35 [at rdeg bottom] -29.785 [at rdeg bottom]
+column -29.785 [list b:[at t1a etb] b:[at me4 etb]]
+column -23.9 [list b:[at me4 etb] b:128.6]
+rect m1 -31.43 [expr {[at rdeg bottom] - 0.3}] -30.02 [expr {[at rdeg bottom] + 0.3}]
+wire2 -30.725 128.6 -23.9 128.6
+wire2 -30.725 128.6 -30.725 [at rdeg bottom]
+via1 -30.725 [at rdeg bottom]
 
-# tie the CMFB pair well to vdd
-column -22.4 [list b:[at t1a vdd] b:[at me4 vdd]]
+# join deg_tap to MSDEG
+set rdeg_tap [lindex [at rdeg B] 1]
+wire2 -32.79 [at msdeg deg_tap] $rdeg_tap [at msdeg deg_tap]
+column $rdeg_tap [list b:[at msdeg deg_tap] s:[at rdeg bottom]]
+
+# tie the CMFB pair well and MSDEG's well to vdd
+column -22.4 [list b:[at t1a vdd] b:[at me4 vdd] b:[at msdeg vdd]]
+wire2 -31.58 [at msdeg vdd] -22.4 [at msdeg vdd]
 
 # join the cmi straps
 rect m1 -34.0 [expr {[at me3a t] - 0.15}] -15.0 [expr {[at me3a t] + 0.15}]
@@ -725,6 +832,8 @@ foreach x {32.0 36.0 41.58} {
     column $x [list s:[at mi1 mid] r:211.0]
 }
 rail 211.0 -13.6 41.58
+wire2 32.0 [at mssd vdd] 33.0 [at mssd vdd]
+column 32.0 [list b:[at mssd vdd] s:[at mi1 mid]]
 
 # ground the logic rings
 # LVS refuses a source reached only through the substrate, so the rings are
@@ -772,6 +881,42 @@ foreach x {36.57 40.57} {
 }
 wire2 36.57 211.6 40.57 211.6
 
+puts "amp_core: wiring the low-power switches"
+
+# route lp to the PMOS switches and the inverter
+rail 126.5 -30.9 29.0
+rect m1 -32.6 [expr {[at msdeg t] - 0.15}] -30.75 [expr {[at msdeg t] + 0.15}]
+column -30.9 [list r:126.5 g:[at msdeg t]]
+rect m1 28.85 [expr {[at mso1 t] - 0.15}] 41.45 [expr {[at mso1 t] + 0.15}]
+rect m1 28.85 [expr {[at mssd t] - 0.15}] 33.9 [expr {[at mssd t] + 0.15}]
+column 29.0 [list r:126.5 g:[at mso1 t] g:[at mssd t]]
+foreach row {mli1 mli2} {
+    rect m1 41.15 [expr {[at $row t] - 0.15}] 42.935 [expr {[at $row t] + 0.15}]
+}
+column 41.3 [list g:[at mli2 t] g:[at mli1 t] g:[at mso1 t]]
+
+# ground MLI2
+tie_to_ring 42.0 42.57 [at mli2 mid]
+via1 43.58 [at mli2 mid]
+wire2 43.58 [at mli2 mid] 44.3 [at mli2 mid]
+column 44.3 [list r:130.0 b:[at mli2 mid]]
+rail 130.0 16.0 44.3
+via3 16.0 130.0
+
+# route lp_n to the NMOS switches
+via1 43.01 [at mli1 mid]
+via1 43.01 [at mli2 mid]
+wire2 43.01 [at mli1 mid] 43.01 [at mli2 mid] 0.13
+rect m1 34.65 [expr {[at mso1n t] - 0.15}] 43.2 [expr {[at mso1n t] + 0.15}]
+via1 43.01 [at mso1n t] x
+wire2 43.01 [at mso1n t] 52.0 [at mso1n t]
+column 52.0 [list r:18.0 b:[at mso1n t]]
+rail 18.0 -42.8 52.0
+rect m1 40.65 [expr {[at mso2 b] - 0.15}] 42.45 [expr {[at mso2 b] + 0.15}]
+column 42.3 [list r:18.0 g:[at mso2 b]]
+rect m1 -42.95 [expr {[at msl t] - 0.15}] -35.5 [expr {[at msl t] + 0.15}]
+column -42.8 [list r:18.0 g:[at msl t]]
+
 puts "amp_core: labelling the ports"
 
 # label the ports in netlist order
@@ -783,9 +928,10 @@ foreach {name layer x y} [list \
     inn m3 7.6 [at p2 b] \
     vcmi m2 0.0 211.8 \
     rst m3 30.8 208.0 \
+    lp m3 29.0 160.0 \
     outp m3 6.615 [at n2 outp] \
     outn m3 -6.615 [at n2 outn] \
-    cms m3 -5.67 82.3 \
+    cms m3 -40.3 70.0 \
     cmi m1 -25.0 [at me3a t] \
     vbp m1 0.0 [at t1a t] \
     vbpcas m1 0.0 [at t2 t] \

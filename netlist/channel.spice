@@ -1,12 +1,12 @@
 * saiga-chop channel
 
-.subckt channel vdd vss clk clkb vm vcmi rst exc_a exc_b inp inn aoutp aoutn outp outn
+.subckt channel vdd vss clk clkb vm vcmi rst lp pd ready exc_a exc_b inp inn aoutp aoutn outp outn
 
 * bridge excitation
 xmod clk clkb vm exc_a exc_b vss chop_mod
 
 * amplifier, CMFB sense tied to its input here
-xamp vdd vss inp inn vcmi rst aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
+xamp vdd vss inp inn vcmi rst lp aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 
 * offset servo, sensing and correcting at the amplifier outputs
 xservo vdd vss aoutp aoutn aoutp aoutn vbp vbnc vbn servo
@@ -15,8 +15,8 @@ xservo vdd vss aoutp aoutn aoutp aoutn vbp vbnc vbn servo
 xdemod vdd vss clk clkb aoutp aoutn dmp dmn chop_demod
 xlpf dmp dmn outp outn vss lpf
 
-* bias, modes tied off until the channel pins exist
-xbias vdd vss vcmi vbp vbpcas vbnc vbn vgb ready vss vss bias
+* bias
+xbias vdd vss vcmi vbp vbpcas vbnc vbn vgb ready lp pd bias
 
 * estimated wire loads of the cells still schematic
 cw_aoutp aoutp vss 25f

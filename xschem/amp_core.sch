@@ -21,6 +21,7 @@ C {ipin.sym} -200 20 0 0 {name=p13 lab=vbnc}
 C {ipin.sym} -200 50 0 0 {name=p14 lab=vbn}
 C {ipin.sym} -200 80 0 0 {name=p15 lab=vgb}
 C {ipin.sym} -200 110 0 0 {name=p16 lab=ready}
+C {ipin.sym} -200 140 0 0 {name=p17 lab=lp}
 T {Tail and input pair} 40 40 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 150 0 0 {name=MT1 L=1 W=320 nf=40 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -156,15 +157,43 @@ C {lab_pin.sym} 100 760 0 1 {name=l58 lab=vcmfb}
 C {lab_pin.sym} 80 790 0 0 {name=l59 lab=vss}
 T {slow CMFB path, pole near 200 kHz on the sink gates} 40 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 430 790 0 0 {name=RL1 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 430 820 0 1 {name=l60 lab=cms}
+C {lab_pin.sym} 430 820 0 1 {name=l60 lab=rl1_tap}
 C {lab_pin.sym} 430 760 0 1 {name=l61 lab=outp}
 C {lab_pin.sym} 410 790 0 0 {name=l62 lab=vss}
 T {R_L 14.1 kohm, width of R_B for gain tracking} 370 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 760 790 0 0 {name=RL2 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 760 820 0 1 {name=l63 lab=cms}
+C {lab_pin.sym} 760 820 0 1 {name=l63 lab=rl2_tap}
 C {lab_pin.sym} 760 760 0 1 {name=l64 lab=outn}
 C {lab_pin.sym} 740 790 0 0 {name=l65 lab=vss}
 T {matched to RL1} 700 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1090 790 0 0 {name=RL1L W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1090 820 0 1 {name=l210 lab=cms}
+C {lab_pin.sym} 1090 760 0 1 {name=l211 lab=rl1_tap}
+C {lab_pin.sym} 1070 790 0 0 {name=l212 lab=vss}
+T {low-power unit, 1.18x R_L, centres the extracted low-power gain} 1030 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1420 790 0 0 {name=RL2L W=1.41 L=71 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1420 820 0 1 {name=l213 lab=cms}
+C {lab_pin.sym} 1420 760 0 1 {name=l214 lab=rl2_tap}
+C {lab_pin.sym} 1400 790 0 0 {name=l215 lab=vss}
+T {matched to RL1L} 1360 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 790 0 0 {name=MSL1 L=0.15 W=18 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1770 760 0 1 {name=l216 lab=rl1_tap}
+C {lab_pin.sym} 1730 790 0 0 {name=l217 lab=lp_n}
+C {lab_pin.sym} 1770 820 0 1 {name=l218 lab=cms}
+C {lab_pin.sym} 1770 790 0 1 {name=l219 lab=vss}
+T {0.9% of RL1L closed at ss_hot, at cms so its junctions sit off the outputs} 1690 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 790 0 0 {name=MSL2 L=0.15 W=18 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2100 760 0 1 {name=l220 lab=rl2_tap}
+C {lab_pin.sym} 2060 790 0 0 {name=l221 lab=lp_n}
+C {lab_pin.sym} 2100 820 0 1 {name=l222 lab=cms}
+C {lab_pin.sym} 2100 790 0 1 {name=l223 lab=vss}
+T {matched to MSL1} 2020 850 0 0 0.2 0.2 {}
 T {CMFB error amplifier} 40 1000 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1110 0 0 {name=ME1 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -184,11 +213,11 @@ C {lab_pin.sym} 740 1110 0 0 {name=l75 lab=vbp}
 C {lab_pin.sym} 780 1140 0 1 {name=l76 lab=etb}
 C {lab_pin.sym} 780 1110 0 1 {name=l77 lab=vdd}
 T {matched to ME1} 700 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1420 1110 0 0 {name=RDEG W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1420 1110 0 0 {name=RDEG W=0.69 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1420 1140 0 1 {name=l82 lab=etb}
 C {lab_pin.sym} 1420 1080 0 1 {name=l83 lab=eta}
 C {lab_pin.sym} 1400 1110 0 0 {name=l84 lab=vss}
-T {degeneration, fast loop near 4 MHz} 1360 1170 0 0 0.2 0.2 {}
+T {degeneration, 40 um with RDEGL, fast loop near 4 MHz} 1360 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 1110 0 0 {name=ME3 L=1 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -226,6 +255,20 @@ C {lab_pin.sym} 2720 1110 0 0 {name=l98 lab=vcmfb}
 C {lab_pin.sym} 2760 1140 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 2760 1110 0 1 {name=l100 lab=vss}
 T {drives the sinks, 1:2 and 1:8} 2680 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3070 1110 0 0 {name=RDEGL W=0.69 L=80 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3070 1140 0 1 {name=l224 lab=etb}
+C {lab_pin.sym} 3070 1080 0 1 {name=l225 lab=deg_tap}
+C {lab_pin.sym} 3050 1110 0 0 {name=l226 lab=vss}
+T {branch opened by lp, doubling the degeneration} 3010 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 1110 0 0 {name=MSDEG L=0.35 W=28 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3420 1080 0 1 {name=l227 lab=eta}
+C {lab_pin.sym} 3380 1110 0 0 {name=l228 lab=lp}
+C {lab_pin.sym} 3420 1140 0 1 {name=l229 lab=deg_tap}
+C {lab_pin.sym} 3420 1110 0 1 {name=l230 lab=vdd}
+T {0.96% of RDEGL closed at ss_hot} 3340 1170 0 0 0.2 0.2 {}
 T {Output common-mode reference} 40 1320 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1430 0 0 {name=MO1 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -274,14 +317,51 @@ C {lab_pin.sym} 1440 1430 0 1 {name=l120 lab=vss}
 T {unit sink} 1360 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1750 1430 0 0 {name=RO1 W=0.35 L=236 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1750 1460 0 1 {name=l121 lab=vocm}
-C {lab_pin.sym} 1750 1400 0 1 {name=l122 lab=vhi}
+C {lab_pin.sym} 1750 1400 0 1 {name=l122 lab=ro1_tap}
 C {lab_pin.sym} 1730 1430 0 0 {name=l123 lab=vss}
 T {CM reference 53% up the window} 1690 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 1430 0 0 {name=RO2 W=0.35 L=264 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2080 1460 0 1 {name=l124 lab=vlo}
+C {lab_pin.sym} 2080 1460 0 1 {name=l124 lab=ro2_tap}
 C {lab_pin.sym} 2080 1400 0 1 {name=l125 lab=vocm}
 C {lab_pin.sym} 2060 1430 0 0 {name=l126 lab=vss}
 T {longer, lifts vocm off the NMOS cascodes} 2020 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2410 1430 0 0 {name=RO1L W=0.35 L=236 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2410 1460 0 1 {name=l231 lab=ro1_tap}
+C {lab_pin.sym} 2410 1400 0 1 {name=l232 lab=vhi}
+C {lab_pin.sym} 2390 1430 0 0 {name=l233 lab=vss}
+T {low-power unit, equal to RO1 to keep the ratio} 2350 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2740 1430 0 0 {name=RO2L W=0.35 L=264 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2740 1460 0 1 {name=l234 lab=vlo}
+C {lab_pin.sym} 2740 1400 0 1 {name=l235 lab=ro2_tap}
+C {lab_pin.sym} 2720 1430 0 0 {name=l236 lab=vss}
+T {low-power unit, equal to RO2} 2680 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3070 1430 0 0 {name=MSO1 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3090 1400 0 1 {name=l237 lab=vhi}
+C {lab_pin.sym} 3050 1430 0 0 {name=l238 lab=lp}
+C {lab_pin.sym} 3090 1460 0 1 {name=l239 lab=ro1_tap}
+C {lab_pin.sym} 3090 1430 0 1 {name=l240 lab=vdd}
+T {with MSO1N under 1% of RO1L closed} 3010 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 1430 0 0 {name=MSO1N L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3420 1400 0 1 {name=l241 lab=ro1_tap}
+C {lab_pin.sym} 3380 1430 0 0 {name=l242 lab=lp_n}
+C {lab_pin.sym} 3420 1460 0 1 {name=l243 lab=vhi}
+C {lab_pin.sym} 3420 1430 0 1 {name=l244 lab=vss}
+T {NMOS half of the vhi gate} 3340 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3730 1430 0 0 {name=MSO2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3750 1400 0 1 {name=l245 lab=vlo}
+C {lab_pin.sym} 3710 1430 0 0 {name=l246 lab=lp_n}
+C {lab_pin.sym} 3750 1460 0 1 {name=l247 lab=ro2_tap}
+C {lab_pin.sym} 3750 1430 0 1 {name=l248 lab=vss}
+T {under 1% of RO2L closed, vlo sits low} 3670 1490 0 0 0.2 0.2 {}
 T {Pair drain bias replica (vbpc)} 40 1640 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1750 0 0 {name=MRT1 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -321,7 +401,7 @@ C {lab_pin.sym} 1110 1750 0 1 {name=l142 lab=dpr}
 T {replica cascode at its density} 1030 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1420 1750 0 0 {name=RSD W=1.41 L=150 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1420 1780 0 1 {name=l143 lab=xls}
-C {lab_pin.sym} 1420 1720 0 1 {name=l144 lab=tsr}
+C {lab_pin.sym} 1420 1720 0 1 {name=l144 lab=rsd_tap}
 C {lab_pin.sym} 1400 1750 0 0 {name=l145 lab=vss}
 T {pair Vsd about 0.2 V, tracks its Vdsat} 1360 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 1750 0 0 {name=MLS L=0.35 W=12.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -351,6 +431,20 @@ C {lab_pin.sym} 2390 1750 0 0 {name=l155 lab=vbn}
 C {lab_pin.sym} 2430 1780 0 1 {name=l156 lab=vss}
 C {lab_pin.sym} 2430 1750 0 1 {name=l157 lab=vss}
 T {unit sink} 2350 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2740 1750 0 0 {name=RSDL W=1.41 L=150 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2740 1780 0 1 {name=l249 lab=rsd_tap}
+C {lab_pin.sym} 2740 1720 0 1 {name=l250 lab=tsr}
+C {lab_pin.sym} 2720 1750 0 0 {name=l251 lab=vss}
+T {low-power unit, equal to RSD} 2680 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3070 1750 0 0 {name=MSSD L=0.35 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3090 1720 0 1 {name=l252 lab=tsr}
+C {lab_pin.sym} 3050 1750 0 0 {name=l253 lab=lp}
+C {lab_pin.sym} 3090 1780 0 1 {name=l254 lab=rsd_tap}
+C {lab_pin.sym} 3090 1750 0 1 {name=l255 lab=vdd}
+T {0.83% of RSDL closed at ss_hot} 3010 1810 0 0 0.2 0.2 {}
 T {Sense-node bias devices, gate from the bias cell} 40 1960 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2070 0 0 {name=MBK L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -470,3 +564,21 @@ C {lab_pin.sym} 2720 2390 0 0 {name=l207 lab=hold}
 C {lab_pin.sym} 2760 2420 0 1 {name=l208 lab=vcmi}
 C {lab_pin.sym} 2760 2390 0 1 {name=l209 lab=vss}
 T {same junction on the replica node} 2680 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3070 2390 0 0 {name=MLI1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3090 2360 0 1 {name=l256 lab=vdd}
+C {lab_pin.sym} 3050 2390 0 0 {name=l257 lab=lp}
+C {lab_pin.sym} 3090 2420 0 1 {name=l258 lab=lp_n}
+C {lab_pin.sym} 3090 2390 0 1 {name=l259 lab=vdd}
+T {lp inverter for the NMOS switches} 3010 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 2390 0 0 {name=MLI2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3420 2360 0 1 {name=l260 lab=lp_n}
+C {lab_pin.sym} 3380 2390 0 0 {name=l261 lab=lp}
+C {lab_pin.sym} 3420 2420 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 3420 2390 0 1 {name=l263 lab=vss}
+T {lp inverter} 3340 2450 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 220 {}
+B 4 -100 -10 100 240 {}
 L 4 100 10 120 10 {}
 B 5 117.5 7.5 122.5 12.5 {name=vdd dir=inout}
 T {vdd} 95 4 0 1 0.2 0.2 {}
@@ -26,6 +26,9 @@ T {vcmi} -95 44 0 0 0.2 0.2 {}
 L 4 -100 70 -120 70 {}
 B 5 -122.5 67.5 -117.5 72.5 {name=rst dir=in}
 T {rst} -95 64 0 0 0.2 0.2 {}
+L 4 -100 210 -120 210 {}
+B 5 -122.5 207.5 -117.5 212.5 {name=lp dir=in}
+T {lp} -95 204 0 0 0.2 0.2 {}
 L 4 100 50 120 50 {}
 B 5 117.5 47.5 122.5 52.5 {name=outp dir=out}
 T {outp} 95 44 0 1 0.2 0.2 {}
@@ -56,5 +59,5 @@ T {vgb} -95 164 0 0 0.2 0.2 {}
 L 4 -100 190 -120 190 {}
 B 5 -122.5 187.5 -117.5 192.5 {name=ready dir=in}
 T {ready} -95 184 0 0 0.2 0.2 {}
-T {@symname} -40 225 0 0 0.25 0.25 {}
+T {@symname} -40 245 0 0 0.25 0.25 {}
 T {@name} -40 -30 0 0 0.25 0.25 {}

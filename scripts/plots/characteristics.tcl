@@ -38,6 +38,16 @@ set rows {
     channel sense_recovery_up   "Sense-node recovery after a 60 mV step up"  extracted
     channel sense_recovery_down "Sense-node recovery after a 60 mV step down" extracted
     probes  stack_margin        "Least stack margin, full scale, 30 mismatch samples" schematic
+    channel gain_lp             "Low-power mode: channel gain, +-2 fF, 500 kHz" extracted
+    channel gain_lp_step        "Low-power mode: gain minus normal-mode gain" extracted
+    channel noise_lp            "Low-power mode: input noise density"        "extracted, .noise estimate"
+    channel offset_lp           "Low-power mode: residual input offset, mean - 3 sigma and mean + 3 sigma, 30 samples" extracted
+    channel supply_current_lp   "Low-power mode: supply current, clocks running" extracted
+    channel bandwidth_lp        "Low-power mode: amplifier -3 dB bandwidth"  extracted
+    channel supply_current_pd   "Power-down: supply current"                 extracted
+    channel wake_up             "Wake-up into normal mode, output within 1%" extracted
+    channel wake_up_lp          "Wake-up into low-power mode, output within 1%" extracted
+    channel mode_change         "Change to low-power mode, output within 1%" extracted
 }
 
 # Read the [[spec]] blocks of a configuration and the files it includes.

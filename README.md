@@ -31,12 +31,16 @@ vcmi (10 kohm) --------------------------------^   ^       |  (1 pF each)       
 chop_mod, amp_core and chop_demod are drawn, and every channel row below
 simulates their extracted layouts (capacitance only), with estimated wire
 loads left on the nets between cells. bias, lpf and servo are schematics, so
-signoff's own table marks these rows as met on the schematic. Every figure
-comes from the `signoff run` of each configuration that `bash .ci/run` made
-on the commit that carries this table. To remake one, run `signoff sim
-signoff/channel.toml BENCH --corner C` with the bench named in the row. The
-stack and cascode margins read device probes, which only the schematics
-carry, so they come from signoff/probes.toml on the schematics. The model rows come from
+signoff's own table marks these rows as met on the schematic. The channel
+figures come from the `signoff run` of signoff/channel.toml that `bash
+.ci/run` made on commit 0959390, whose circuits and benches are those of
+this commit. That run stopped on the model bench at ff_hot, whose check of
+the ngspice log was mended afterwards, so the model rows come from `signoff
+sim signoff/channel.toml model --corner C` on this commit. To remake a figure,
+run `signoff sim signoff/channel.toml BENCH --corner C` with the bench named
+in the row. The stack and cascode margins read device probes, which only the
+schematics carry, so they come from `signoff run signoff/probes.toml` on
+this commit. The model rows come from
 the real-number model, whose parameters the model bench takes from block runs
 at the same corner. Noise is an estimate from .noise. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the same figures with their
@@ -44,53 +48,107 @@ spread over mismatch, and the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| Channel gain, +-2 fF (channel) | 22 to 28 dB | 25.83 dB | 25.73 dB | 25.54 dB | 25.58 dB |
-| Channel gain over 30 samples (offset) | 22 to 28 dB | 25.52 to 26.21 | 25.31 to 26.26 | 25.30 to 25.82 | 25.34 to 25.88 |
-| Channel gain, +-5 fF (fullscale) | 22 to 28 dB, tt | 25.83 dB | | | |
-| Model channel gain, +-2 fF (model, project row) | 22 to 28 dB | 26.07 dB | 25.97 dB | 25.76 dB | 25.82 dB |
-| Model gain minus transistor gain (model) | 0.5 dB | 0.231 dB | 0.234 dB | 0.216 dB | 0.240 dB |
-| Nonlinearity over +-5 fF, model (model, stretch) | 0.5% | 0.0075% | 0.0092% | 0.0181% | 0.0130% |
-| Chopped input noise (noise; project row noise_budget, 10 nV/rtHz) | 25 nV/rtHz | 8.72 | 7.86 | 9.13 | 9.14 |
-| Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 10.3 uV | 11.1 uV | 8.6 uV | 12.4 uV |
-| Servo residual at the amplifier output, abs(mean) + 3 sigma, 30 samples (offset, project row) | 1.5 mV | 1.05 mV | 1.00 mV | 1.05 mV | 1.03 mV |
-| Output ripple, worst of 30 samples (offset, project row) | 0.3 mV pp | 0.073 mV | 0.067 mV | 0.083 mV | 0.087 mV |
-| Servo unity-gain frequency (servo_loop, project row) | 1.2 to 10 kHz | 3.77 kHz | 3.32 kHz | 4.13 kHz | 4.41 kHz |
-| Servo phase margin (servo_loop, project row) | 60 deg | 73.1 deg | 73.3 deg | 73.0 deg | 72.1 deg |
-| Output change for 1 mV forced at the input, servo closed (servo_loop, project row) | 200 uV | 5.8 uV | 6.9 uV | 5.7 uV | 6.3 uV |
+| Channel gain, +-2 fF (channel) | 22 to 28 dB | 25.83 dB | 25.71 dB | 25.55 dB | 25.61 dB |
+| Channel gain over 30 samples (offset) | 22 to 28 dB | 25.22 to 26.28 | 24.88 to 26.32 | 25.09 to 25.90 | 25.13 to 25.96 |
+| Channel gain, +-5 fF (fullscale) | 22 to 28 dB, tt | 25.83 dB |  |  |  |
+| Model channel gain, +-2 fF (model, project row) | 22 to 28 dB | 26.06 dB | 25.95 dB | 25.77 dB | 25.85 dB |
+| Model gain minus transistor gain (model) | 0.5 dB | 0.230 dB | 0.234 dB | 0.217 dB | 0.241 dB |
+| Nonlinearity over +-5 fF, model (model, stretch) | 0.5% | 0.0077% | 0.0096% | 0.0178% | 0.0132% |
+| Chopped input noise (noise; project row noise_budget, 10 nV/rtHz) | 25 nV/rtHz | 8.72 nV/rtHz | 7.85 nV/rtHz | 9.12 nV/rtHz | 9.13 nV/rtHz |
+| Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 10.3 uV | 11.1 uV | 8.7 uV | 12.5 uV |
+| Servo residual at the amplifier output, abs(mean) + 3 sigma, 30 samples (offset, project row) | 1.5 mV | 1.08 mV | 1.03 mV | 1.09 mV | 1.12 mV |
+| Output ripple, worst of 30 samples (offset, project row) | 0.3 mV pp | 0.070 mV | 0.065 mV | 0.080 mV | 0.088 mV |
+| Servo unity-gain frequency (servo_loop, project row) | 1.2 to 10 kHz | 3.79 kHz | 3.34 kHz | 4.16 kHz | 4.45 kHz |
+| Servo phase margin (servo_loop, project row) | 60 deg | 73.0 deg | 73.2 deg | 72.9 deg | 72.0 deg |
+| Output change for 1 mV forced at the input, servo closed (servo_loop, project row) | 200 uV | 5.8 uV | 7.0 uV | 5.7 uV | 6.3 uV |
 | Filter loss at 1 kHz (lpf_ac, project row) | 0.1 dB | 0.043 dB | 0.064 dB | 0.027 dB | 0.026 dB |
-| Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 8.17 MHz | 7.48 MHz | 8.99 MHz | 9.03 MHz |
-| CMFB phase margin (cmfb_loop) | 55 deg | 68.8 deg | 70.1 deg | 71.0 deg | 67.9 deg |
-| Bias settled after a 10 us ramp (startup) | 10 us | 5.86 us | 7.40 us | 3.94 us | 5.81 us |
-| Ready after the end of the ramp (startup, project row) | 10 us | 5.70 us | 6.69 us | 3.52 us | 5.72 us |
-| Ready after the bias cell's current settles (startup, project row) | 0 to 10 us | 5.56 us | 5.05 us | 3.52 us | 5.36 us |
+| Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 8.14 MHz | 7.45 MHz | 8.98 MHz | 8.98 MHz |
+| CMFB phase margin (cmfb_loop) | 55 deg | 66.8 deg | 67.8 deg | 68.6 deg | 65.8 deg |
+| Bias settled after a 10 us ramp (startup) | 10 us | 5.86 us | 7.39 us | 3.95 us | 5.80 us |
+| Ready after the end of the ramp (startup, project row) | 10 us | 5.70 us | 6.69 us | 3.52 us | 5.71 us |
+| Ready after the bias cell's current settles (startup, project row) | 0 to 10 us | 5.56 us | 5.06 us | 3.52 us | 5.34 us |
 | Supply current (channel) | 300 uA at tt | 292.6 uA | 210.1 uA | 379.2 uA | 382.8 uA |
-| Input capacitance a side (amp_ac, project row) | 450 to 550 fF | 523 fF | 545 fF | 523 fF | 513 fF |
-| Least stack margin over 30 samples, schematic (headroom, project row) | 50 mV | 70.1 mV | 54.0 mV | 57.4 mV | 64.8 mV |
+| Input capacitance a side (amp_ac, project row) | 450 to 550 fF | 525 fF | 549 fF | 524 fF | 515 fF |
+| Least stack margin over 30 samples, schematic (headroom, project row) | 50 mV | 66.2 mV | 58.0 mV | 57.2 mV | 60.7 mV |
 | Stack margin without mismatch, schematic (headroom, project row) | 50 mV | 78.1 mV | 71.9 mV | 72.8 mV | 72.8 mV |
-| Least CMFB and bias cascode margin over 30 samples, schematic (headroom, project row) | 25 mV | 272 mV | 134 mV | 242 mV | 148 mV |
-| Sense-node common mode 10 us after the ramp (startup, project row) | 5 mV | -2.64 mV | -3.43 mV | -2.41 mV | -2.93 mV |
+| Least CMFB and bias cascode margin over 30 samples, schematic (headroom, project row) | 25 mV | 266 mV | 128 mV | 241 mV | 141 mV |
+| Sense-node common mode 10 us after the ramp (startup, project row) | 5 mV | -2.66 mV | -3.75 mV | -2.44 mV | -2.98 mV |
 | Sense-node operating point minus vcmi (sense_recovery, project row) | 10 mV | -0.23 mV | -0.34 mV | -0.46 mV | -0.65 mV |
-| Recovery of a step up / down to 1 mV (sense_recovery, project row) | 10 ms | 3.27 / 1.88 ms | 5.24 / 2.67 ms | 2.37 / 1.48 ms | 3.32 / 2.09 ms |
-| Bias network's noise share (noise, project row) | 1.5 nV/rtHz | 0.85 | 0.59 | 1.09 | 0.93 |
+| Recovery of a step up / down to 1 mV (sense_recovery, project row) | 10 ms | 3.28 / 1.88 ms | 5.24 / 2.69 ms | 2.37 / 1.48 ms | 3.32 / 2.10 ms |
+| Bias network's noise share (noise, project row) | 1.5 nV/rtHz | 0.85 nV/rtHz | 0.59 nV/rtHz | 1.08 nV/rtHz | 0.92 nV/rtHz |
 
 The corners are tt at 1.8 V and 27 C, ss_cold at 1.7 V and -40 C with high
 resistors and capacitors, ff_hot at 1.9 V and 85 C with low ones, and ss_hot
 at 1.7 V and 85 C with low ones. The supply current and the full-scale gain
 are bound at tt only. At ss_cold, `signoff sim signoff/channel.toml
 power_order --corner ss_cold` brings `vm`, the clock pair and `vcmi` up last
-in turn. Read 20 us after the reset's release, every order gives 25.70 dB,
-0.05 dB below the 25.76 dB that the same bench reads as the channel bench
-does. The
-crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst).
+in turn. Read 20 us after the reset's release, every order gives 25.69 dB,
+0.05 dB below the 25.74 dB that the same bench reads as the channel bench
+does. The crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst)
+and were not rerun with the low-power units.
 Every stack device keeps 50 mV of margin in each of the 30 samples at the
 four corners, read with the full-scale signal on a sense node that is not
 yet centred, as just after a release. The least CMFB phase margin over the
-30 ff_hot mismatch samples is 69.6 deg (`make cmfb-samples`, about 25 s).
+30 ff_hot mismatch samples was 69.6 deg before the low-power units (`make
+cmfb-samples`, about 25 s), and was not rerun since.
 
-The bias cell already carries its low-power and power-down inputs (`lp` and
-`pd`), built and tied off inside the channel. The channel has no `lp`,
-`pd` or `ready` pin yet, and amp_core has no low-power units, so neither
-mode can be used yet. Both are listed in signoff/pending.
+### Low-power mode
+
+With `lp` high, R_B's second unit is switched in, every bias current falls
+to 0.42 to 0.44 of normal, and every resistor that turns a mirrored current
+into a level (R1, R3, R4 and R6 in bias, RSD, RO1, RO2 and RDEG in amp_core)
+switches a unit of its own with it. R_L gains a 71 um unit at its `cms` end,
+sized from the extracted gain step. The chopping clock must then run at
+500 kHz. Every switch drops under 1% of its resistor when closed (0.96% at
+most, RDEG's at ss_hot, bias_modes bench). The rows are project rows, read
+as their normal-mode rows are, with the clocks at 500 kHz.
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| Channel gain, +-2 fF (mode_step) | 22 to 28 dB | 25.79 dB | 25.73 dB | 25.56 dB | 25.57 dB |
+| Gain minus normal-mode gain (mode_step) | -0.5 to 0.5 dB | -0.036 dB | 0.012 dB | 0.013 dB | -0.036 dB |
+| Channel gain over 30 samples (offset_lp) | 22 to 28 dB | 25.02 to 26.36 | 24.71 to 26.45 | 24.93 to 26.03 | 24.92 to 26.04 |
+| Chopped input noise (noise_lp) | 25 nV/rtHz | 12.52 nV/rtHz | 11.03 nV/rtHz | 13.20 nV/rtHz | 13.16 nV/rtHz |
+| Residual offset, abs(mean) + 3 sigma, 30 samples (offset_lp) | 150 uV | 5.3 uV | 6.0 uV | 4.8 uV | 6.5 uV |
+| Servo residual, abs(mean) + 3 sigma, 30 samples (offset_lp) | 1.5 mV | 1.13 mV | 1.11 mV | 1.17 mV | 1.18 mV |
+| Output ripple, worst of 30 samples (offset_lp) | 0.3 mV pp | 0.148 mV | 0.129 mV | 0.170 mV | 0.180 mV |
+| Servo unity-gain frequency (servo_loop_lp) | 1.2 to 10 kHz | 3.11 kHz | 2.73 kHz | 3.39 kHz | 3.64 kHz |
+| Servo phase margin (servo_loop_lp) | 60 deg | 68.3 deg | 68.2 deg | 68.4 deg | 67.5 deg |
+| Amplifier -3 dB bandwidth (amp_ac_lp) | 3 MHz | 3.59 MHz | 3.34 MHz | 3.93 MHz | 3.90 MHz |
+| CMFB phase margin (cmfb_loop_lp) | 55 deg | 61.6 deg | 62.1 deg | 60.1 deg | 58.9 deg |
+| Least stack margin over 30 samples, schematic (headroom_lp) | 50 mV | 70.3 mV | 57.3 mV | 66.6 mV | 65.3 mV |
+| Least CMFB and bias cascode margin over 30 samples, schematic (headroom_lp) | 25 mV | 367 mV | 212 mV | 261 mV | 326 mV |
+| Ready after the bias cell's current settles (startup_lp) | 0 to 10 us | 5.74 us | 5.24 us | 4.72 us | 6.36 us |
+| Sense-node recovery, worse direction (sense_recovery_lp) | 10 ms at ss_cold |  | 5.71 ms |  |  |
+| Supply current (mode_step) | 135 uA at tt | 126.5 uA |  |  |  |
+
+### Power-down and wake-up
+
+With `pd` high the beta loop is held off and its start-up cannot kick,
+`ready` falls, the sense nodes are held at `vcmi`, and every bias current
+stops, the servo's among them. The amplifier and channel outputs then fall
+toward `vss` (51 mV after 18 us at tt, mode_table bench). `pd` wins over
+`lp` and `rst`. Each wake-up run ramps the supply with `pd` high, releases
+it at 30 us with +2 fF on the bridge, and changes `lp` 200 us later on a
+chop-period boundary.
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| Supply current with pd high, normal mode (wake_up) | 1 uA | 1.07 nA | 0.99 nA | 1.37 nA | 1.28 nA |
+| Supply current with pd high, lp high (wake_up_lp) | 1 uA | 1.47 nA | 0.99 nA | 46.25 nA | 2.32 nA |
+| Wake-up into normal mode, output within 1% (wake_up) | 200 us | 84.9 us | 89.5 us | 115.2 us | 125.1 us |
+| Wake-up into low-power mode, output within 1% (wake_up_lp) | 200 us | 83.8 us | 85.7 us | 70.6 us | 64.2 us |
+| lp raised while running, output within 1% (wake_up) | 200 us, tt and ss_cold | 90.0 us | 24.5 us |  |  |
+| lp lowered while running, output within 1% (wake_up_lp) | 200 us, tt and ss_cold | 75.5 us | 66.5 us |  |  |
+
+The sense nodes start at `vcmi` after a wake-up, not centred, and the servo
+removes the level that this leaves at the amplifier outputs. The servo's own
+nodes drift to `vdd` in power-down and slew back with nanoamperes, so for
+the whole 200 us after `pd` falls the servo pushes the amplifier outputs
+apart and the output ripple stays above 0.3 mV in every one of these runs
+(`wake_ripple_us`), although the averaged output is settled. The same
+happens after a power-up. This is an open design fault, listed in
+signoff/pending, and doc/failures.rst records the preset that was tried.
 
 Each drawn cell has its own sign-off configuration, with one row on that
 cell alone:
@@ -102,20 +160,23 @@ cell alone:
 | chop_demod (signoff/chop_demod.toml) | injection at the filter output, abs(mean) + 3 sigma, 630 uV | 6.3 uV | 5.9 uV | 6.6 uV | 6.2 uV |
 
 The layouts are drawn by the Magic Tcl scripts in layout/. amp_core is a
-first cut of 23,700 um2 with a sparse floorplan. Its input pair is a
+first cut of 23,700 um2 with a sparse floorplan, and its low-power units and
+switches fit inside the same bounding box. Its input pair is a
 common-centroid array of 14/0.35 fingers (ABBA, the second row mirrored,
 dummies at both ends), and the extracted wiring on `inp` and `inn` is 35.0
 and 35.3 fF. The CMFB pair is one ABBA row of 8/1 fingers in one well.
 
 ![amp_core](doc/amp_core.png)
 
-The channel has no logic, because both clock phases and `rst` come from the
-system, so it has no OpenROAD flow and no logic fault. Two circuit faults are
-planted in bias, which stays schematic so that a patch to it still moves the
-channel rows: a cut start-up path (start-up row) and R_B with one of its two
-units left out (the channel gain row and the model's own gain row, each at
-every corner, and the stack margin row without mismatch). The layout fault, one input-pair finger
-wired to the other side, is caught by amp_core's LVS.
+The channel has no logic, because both clock phases and the mode inputs come
+from the system, so it has no OpenROAD flow and no logic fault. Three
+circuit faults are planted in bias, which stays schematic so that a patch to
+it still moves the channel rows: a cut start-up path (start-up row), R_B
+with one of its two units left out (the channel gain row and the model's own
+gain row, each at every corner, and the stack margin row without mismatch),
+and R_B's low-power switch driven from the inverted mode line (the
+low-power supply row at tt). The layout fault, one input-pair finger wired
+to the other side, is caught by amp_core's LVS.
 
 ## Getting started
 
@@ -141,15 +202,16 @@ make sim
 make test
 ```
 
-On one 8-core machine, `bash .ci/run` took 1,113 s of wall time, package
-installation included, and 101 CPU minutes (99.6 user, 1.8 system), against
-the specification's aim of 30 minutes. The channel configuration's rows
-took 769 s and its planted faults 190 s. The servo's loop bench adds four
-AC runs of about 10 CPU-s each, and the channel and full-scale benches each
-add one operating point per run for their centred start. An offset sample
-costs about the same as before the servo (54 CPU-s for the nominal run and
-two samples at tt, 59 before). The rest of the rise from the previous
-landing's 899 s and 76 CPU minutes has not been broken down by bench.
+On one 8-core machine, `bash .ci/run` on commit 2acf20c, whose circuits and
+benches are those of this commit, took 2,481 s of wall time and 279 CPU
+minutes (276.0 user, 3.4 system), against the specification's aim of 30
+minutes. The channel configuration's rows took 1,956 s and its planted
+faults 268 s, and every configuration ended in SIGNOFF PASS. The low-power
+mismatch deck is the largest new cost: 120 runs of about 40 CPU-s each,
+with its first pass cut to one period and its time step to 1/200 of the
+2 us period. The two wake-up benches add eight runs of 430 us
+of simulated time. Moving a row out of CI would leave it ungated, so the
+next step is a cheaper deck, not fewer rows.
 
 ## Layout of the project
 
@@ -172,10 +234,13 @@ landing's 899 s and 76 CPU minutes has not been broken down by bench.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
-| clk, clkb | input | 1 MHz chopping clock and its complement, 0 to vdd |
+| clk, clkb | input | 1 MHz chopping clock and its complement (500 kHz with lp high), 0 to vdd |
 | vm | input | 0.6 V bridge excitation |
 | vcmi | input | 0.15 V input common mode |
 | rst | input | high holds both sense nodes at vcmi |
+| lp | input | high selects low-power mode, with the chopping clock at 500 kHz |
+| pd | input | high powers the channel down, and wins over lp and rst |
+| ready | output | high once the bias has settled, in either mode, 50 fF load |
 | exc_a, exc_b | output | bridge ends, driven between vss and vm |
 | inp | input | sense node |
 | inn | input | dummy node, 500 fF |
@@ -186,10 +251,22 @@ For dC > 0, `outp - outn` is positive.
 
 In normal operation the system raises `rst` with the supply and holds it
 until `vdd`, `vcmi`, `vm` and both clock phases are valid. While `rst` is
-high, or until the bias cell asserts `ready` (about 2.3 us after the supply
-ramp ends at tt), both sense nodes are held at `vcmi`. After the release the
-sense nodes are held by a bias network of about 1 Gohm, which also brings
-them back within a few milliseconds when a source arrives late anyway.
+high, or until the bias cell asserts `ready`, both sense nodes are held at
+`vcmi`. After the release the sense nodes are held by a bias network of
+about 1 Gohm, which also brings them back within a few milliseconds when a
+source arrives late anyway. Change `lp` at a chop-period boundary, together
+with the clock rate.
+
+Every combination of the three mode inputs is defined, and the mode_table
+bench runs each once at tt from its own supply ramp:
+
+| pd | lp | rst | Bias and supply | ready | Sense nodes | Outputs |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | normal mode | high | free, centred by the bias network | the channel output |
+| 0 | 0 | 1 | normal mode | high | held at vcmi | near zero differential |
+| 0 | 1 | 0 | low-power mode | high | free | the channel output |
+| 0 | 1 | 1 | low-power mode | high | held at vcmi | near zero differential |
+| 1 | any | any | off, under 1 uA | low | held at vcmi | fall toward vss |
 
 ## Further reading
 
