@@ -25,7 +25,7 @@ xlpf dmp dmn outp outn 0 lpf
 * offset servo, its sense inputs behind the loop probe's sources
 vservo_p aoutp sensep dc 0 ac 0
 vservo_n aoutn sensen dc 0 ac 0
-xservo vdd 0 sensep sensen aoutp aoutn vbp vbnc vbn servo
+xservo vdd 0 sensep sensen aoutp aoutn vbp vbnc vbn 0 servo
 
 * loads and wire estimates as in the channel
 cload_ap aoutp 0 1p

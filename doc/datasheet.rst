@@ -130,17 +130,18 @@ Power-down
 Raise ``pd`` to stop every current. The bias loop is held off and its
 start-up cannot kick, ``ready`` falls, both sense nodes are held at
 ``vcmi``, and the servo stops with the bias. The channel then draws
-46 nA or less at every corner, and both outputs fall toward ``vss`` (about 51 mV at tt
-18 us after ``pd`` rose). ``pd`` wins over ``lp`` and ``rst``. After ``pd``
-falls, ``ready`` rises about 10 us later and releases the sense nodes. The
-channel output is then within 1% of its settled value 85 to 125 us after the
-wake-up into normal mode and 64 to 86 us into low-power mode. The sense nodes
-start at ``vcmi``, not centred, and the servo removes the level that this
-leaves at the amplifier outputs. The servo's own nodes drift to ``vdd`` in
-power-down and come back slowly, so for at least 200 us after a wake-up or
-a power-up the amplifier outputs are pushed apart and the output ripple
-exceeds 0.3 mV, although the averaged output is settled. Allow for it, or
-average the output over whole chop periods in that time.
+47 nA or less at every corner, and both outputs fall toward ``vss`` (46 mV
+at tt 18 us after ``pd`` rose, 36 mV with ``lp`` high). ``pd`` wins over
+``lp`` and ``rst``. After ``pd`` falls, ``ready`` rises about 10 us later and
+releases the sense nodes. The channel output is then within 1% of its
+settled value 68 to 103 us after the wake-up into normal mode and 73 to
+100 us into low-power mode. The sense nodes start at ``vcmi``, not centred,
+and the servo removes the level that this leaves at the amplifier outputs.
+Until it has, the output carries more than 0.3 mV of ripple at the chopping
+frequency: for 48 to 62 us after a wake-up into normal mode and 99 to
+127 us into low-power mode (``signoff sim signoff/channel.toml wake_up
+wake_up_lp --corner C --samples 0``). Average the output over whole chop
+periods in that time, or wait for it.
 
 ================  ====  ====  =========================================
 Mode              pd    lp    Supply current at tt

@@ -304,7 +304,7 @@ Power-down
 ----------
 
 With ``pd`` high every bias line is forced to its rail, so only leakage
-flows: 0.99 to 1.37 nA in normal mode and 0.99 to 46.2 nA with ``lp`` high over the four
-corners (wake_up and wake_up_lp, a transient with the supply ramped while
+flows: 0.99 to 1.30 nA in normal mode and 1.00 to 46.2 nA with ``lp`` high over
+the four corners (wake_up and wake_up_lp, a transient with the supply ramped while
 ``pd`` is high). Its cause at ff_hot with ``lp`` high, the largest, has
 not been traced to a device.

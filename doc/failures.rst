@@ -609,57 +609,56 @@ took the CM sigma at ff_hot from 14.0 to 11.1 mV on its own and to 8.0 mV
 with the arrayed reference.
 
 
-Servo nodes slewing back after power-down (open)
-------------------------------------------------
+Servo nodes slewing back after power-down
+-----------------------------------------
 
-With no current in power-down, every servo node drifts to ``vdd``. When
-``pd`` falls, the bias and ``ready`` are back within about 10 us, but the
-servo's nodes come back with nanoamperes into picofarads. At tt ``vref``
-takes about 90 us to reach its level, ``int`` falls at 5.5 mV/us and is
-still 0.65 V above ``vref`` 120 us after the wake-up, and in low-power mode
-``mirror`` stays near ``vdd`` for more than 200 us. Meanwhile the correcting
-pair drives the amplifier outputs about 86 mV apart at tt, and the channel
-output ripple stays above 0.3 mV for the whole 200 us after the wake-up in
-both modes at every corner (``wake_ripple_us`` 200.5 on the schematic). The
-same happens at every power-up. The averaged output still settles within 1%,
-because the demodulator moves the amplifier's DC to the chopping frequency,
-so the wake-up rows are met (67 to 123 us on the schematic at the four
-corners in both modes).
+With no current in power-down, every servo node drifted to ``vdd``, since
+the integrating capacitor and the reference's filter capacitor were both
+returned to ``vdd``. When ``pd`` fell, the bias and ``ready`` were back
+within about 10 us, but the servo's nodes came back with nanoamperes into
+picofarads. At tt ``vref`` took about 80 us to reach its level, and ``int``
+fell at 5.5 mV/us (the pair's 30 nA into 5.5 pF). Meanwhile the correcting
+pair drove the amplifier outputs about 100 mV apart, and the channel output
+ripple stayed above 0.3 mV for 353 us after the wake-up at tt, and for the
+whole 200 us window at every corner in both modes. The same happened at
+every power-up. The averaged output still settled within 1%, because the
+demodulator moves the amplifier's DC to the chopping frequency.
 
-Two presets failed on the way, each tried with the servo, bias and amplifier
-woken from power-down with the clock static:
+Three presets failed on the way, each tried with the servo, bias and
+amplifier woken from power-down with the clock static:
 
 1. ``int`` tied to ``vref`` and the three nodes pulled to ground while
-   ``ready`` was low. The stacks then recover from below at different rates,
-   since ``int`` is charged by the MO copy of the mirror's recovery current,
-   and ``int`` fell 130 mV behind ``vref``.
-2. A pull-down that stopped near the reference level. The pair's drains have
-   almost no capacitance of their own, so a rise of the pair's gate-source
-   voltage (the bias starting, or the pair's source settling after the
-   release) kicked them up by volts through the pair's charge partition.
-   The cascodes then stayed off, and the integrator stood still, for 10 to
-   50 us.
+   ``ready`` was low. The stacks then recovered from below at different
+   rates, since ``int`` was charged by the MO copy of the mirror's recovery
+   current, and ``int`` fell 130 mV behind ``vref``.
+2. A pull-down that stopped near the reference level. The pair's drains
+   have almost no capacitance of their own, so a rise of the pair's
+   gate-source voltage kicked them up by volts through the pair's charge
+   partition. The cascodes then stayed off, and the integrator stood still,
+   for 10 to 50 us.
+3. ``ready`` taken into the servo, ``int`` and ``mirror`` tied to ``vref``
+   through transmission gates while it was low, the three pulled down to the
+   reference level through a replica of the MR stack, and the pair's tail
+   doubled. It met the wake-up on the schematic, but the whole CI run failed.
+   The model's core deck found no operating point, two ss_cold samples
+   latched with a 19 mV residual, and the doubled tail took the low-power
+   loop's phase margin to 58.8 deg at ff_hot. The ties changed the
+   operating point, which a preset must not do.
 
-A third preset took ``ready`` into the servo and, while it was low, tied
-``int`` and ``mirror`` to ``vref`` through transmission gates, pulled the
-three down to the reference level through a replica of the MR stack, held
-the pair's drains at ``vdd`` and its source low, and doubled the pair's
-tail. On the schematic the ripple then fell below 0.3 mV 26.5 to 90.5 us
-after the wake-up at the four corners in both modes. The whole CI run on
-that design failed, and the servo is back at its earlier schematic:
-
-- the model's core deck found no operating point at any corner (dynamic
-  gmin stepping failed);
-- over 30 samples, two ss_cold samples left a servo residual of about
-  19 mV and 0.88 mV of ripple in normal mode, and low-power samples up to
-  26 mV and 3.6 mV, with operating points that converged only through the
-  transient fallback;
-- the doubled tail took the low-power loop's phase margin to 58.8 deg at
-  ff_hot with amp_core extracted, against 60.
-
-The preset has to keep every servo node defined in the operating point as
-well, which these ties did not. The ripple after a wake-up is listed in
-signoff/pending until a preset passes the whole run.
+The fix keeps the operating point as it was and acts only while ``pd`` is
+high. The integrating capacitor now sits between ``int`` and ``vref``, the
+correcting pair's two gates, so it holds the loop's state and the two nodes
+move together. In power-down a PMOS header (MPH) cuts the MM, MO and MR
+stacks from ``vdd``, and three small NMOS switches pull ``int``, ``vref``
+and ``mirror`` to ``vss``, so that every node is defined and no current
+flows. After ``pd`` falls, the diode-connected stacks come back from below,
+where they conduct hard, and ``int`` follows ``vref`` through the capacitor.
+The ripple is within 0.3 mV 48 to 62 us after a wake-up into normal mode and
+99 to 127 us into low-power mode, the loop crosses at the same frequency with
+the same phase margin within 0.5 deg, and the supply current in power-down
+is unchanged (``signoff sim signoff/channel.toml wake_up wake_up_lp
+servo_loop servo_loop_lp --corner C --samples 0``). The rows wake_ripple and
+wake_ripple_lp now hold it at 200 us.
 
 Low-power current ratio with an equal R_B unit
 ----------------------------------------------

@@ -9,7 +9,7 @@ xmod clk clkb vm exc_a exc_b vss chop_mod
 xamp vdd vss inp inn vcmi rst lp aoutp aoutn cms cms vbp vbpcas vbnc vbn vgb ready amp_core
 
 * offset servo, sensing and correcting at the amplifier outputs
-xservo vdd vss aoutp aoutn aoutp aoutn vbp vbnc vbn servo
+xservo vdd vss aoutp aoutn aoutp aoutn vbp vbnc vbn pd servo
 
 * demodulator and filter
 xdemod vdd vss clk clkb aoutp aoutn dmp dmn chop_demod

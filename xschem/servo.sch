@@ -14,6 +14,7 @@ C {opin.sym} -200 -190 0 0 {name=p6 lab=outn}
 C {ipin.sym} -200 -160 0 0 {name=p7 lab=vbp}
 C {ipin.sym} -200 -130 0 0 {name=p8 lab=vbnc}
 C {ipin.sym} -200 -100 0 0 {name=p9 lab=vbn}
+C {ipin.sym} -200 -70 0 0 {name=p10 lab=pd}
 T {Sensing transconductor} 40 40 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 100 150 0 0 {name=RIP W=0.35 L=547 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 120 0 1 {name=l1 lab=sensep}
@@ -134,7 +135,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1420 790 0 0 {name=MM5 L=20 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 760 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 1440 760 0 1 {name=l55 lab=vsw}
 C {lab_pin.sym} 1400 790 0 0 {name=l56 lab=mirror}
 C {lab_pin.sym} 1440 820 0 1 {name=l57 lab=mm4}
 C {lab_pin.sym} 1440 790 0 1 {name=l58 lab=vdd}
@@ -175,20 +176,20 @@ C {sky130_fd_pr/pfet_01v8.sym} 1420 1110 0 0 {name=MO5 L=20 W=4 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 1080 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 1440 1080 0 1 {name=l75 lab=vsw}
 C {lab_pin.sym} 1400 1110 0 0 {name=l76 lab=mirror}
 C {lab_pin.sym} 1440 1140 0 1 {name=l77 lab=mo4}
 C {lab_pin.sym} 1440 1110 0 1 {name=l78 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 1110 0 0 {name=CI1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1750 1080 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 1750 1080 0 1 {name=l79 lab=vref}
 C {lab_pin.sym} 1750 1140 0 1 {name=l80 lab=int}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1110 0 0 {name=CI2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 1080 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 2080 1080 0 1 {name=l81 lab=vref}
 C {lab_pin.sym} 2080 1140 0 1 {name=l82 lab=int}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2410 1110 0 0 {name=CI3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2410 1080 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 2410 1080 0 1 {name=l83 lab=vref}
 C {lab_pin.sym} 2410 1140 0 1 {name=l84 lab=int}
-T {integrating cap, three of the largest MIM, 5.5 pF over the devices} 1690 1170 0 0 0.2 0.2 {}
+T {integrating cap, three of the largest MIM, 5.5 pF over the devices, across int and vref so both rise together after pd} 1690 1170 0 0 0.2 0.2 {}
 T {Reference level} 40 1320 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1430 0 0 {name=MRS1 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -245,7 +246,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1420 1750 0 0 {name=MR5 L=20 W=2 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 1720 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1440 1720 0 1 {name=l109 lab=vsw}
 C {lab_pin.sym} 1400 1750 0 0 {name=l110 lab=vref}
 C {lab_pin.sym} 1440 1780 0 1 {name=l111 lab=mr4}
 C {lab_pin.sym} 1440 1750 0 1 {name=l112 lab=vdd}
@@ -314,3 +315,40 @@ C {lab_pin.sym} 2060 2070 0 0 {name=l140 lab=vbn}
 C {lab_pin.sym} 2100 2100 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 2100 2070 0 1 {name=l142 lab=vss}
 T {matched to MCS1} 2020 2130 0 0 0.2 0.2 {}
+T {Power-down} 40 2280 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2390 0 0 {name=MPH L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 2360 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 80 2390 0 0 {name=l144 lab=pd}
+C {lab_pin.sym} 120 2420 0 1 {name=l145 lab=vsw}
+C {lab_pin.sym} 120 2390 0 1 {name=l146 lab=vdd}
+T {header of the MM, MO and MR stacks, off in pd} 40 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 430 2390 0 0 {name=MNI L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 450 2360 0 1 {name=l147 lab=int}
+C {lab_pin.sym} 410 2390 0 0 {name=l148 lab=pd}
+C {lab_pin.sym} 450 2420 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 450 2390 0 1 {name=l150 lab=vss}
+T {pulls int low in pd, stacks then rise from below} 370 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 2390 0 0 {name=MNR L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 780 2360 0 1 {name=l151 lab=vref}
+C {lab_pin.sym} 740 2390 0 0 {name=l152 lab=pd}
+C {lab_pin.sym} 780 2420 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 780 2390 0 1 {name=l154 lab=vss}
+T {matched to MNI} 700 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1090 2390 0 0 {name=MNM L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1110 2360 0 1 {name=l155 lab=mirror}
+C {lab_pin.sym} 1070 2390 0 0 {name=l156 lab=pd}
+C {lab_pin.sym} 1110 2420 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 1110 2390 0 1 {name=l158 lab=vss}
+T {diodes recover fast from below} 1030 2450 0 0 0.2 0.2 {}

@@ -38,5 +38,8 @@ T {vbnc} -55 74 0 0 0.2 0.2 {}
 L 4 -80 100 -60 100 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=vbn dir=in}
 T {vbn} -55 94 0 0 0.2 0.2 {}
+L 4 -80 120 -60 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=pd dir=in}
+T {pd} -55 114 0 0 0.2 0.2 {}
 T {@symname} -40 -60 0 0 0.25 0.25 {}
 T {@name} -40 165 0 0 0.2 0.2 {}

@@ -127,28 +127,33 @@ as their normal-mode rows are, with the clocks at 500 kHz.
 With `pd` high the beta loop is held off and its start-up cannot kick,
 `ready` falls, the sense nodes are held at `vcmi`, and every bias current
 stops, the servo's among them. The amplifier and channel outputs then fall
-toward `vss` (51 mV after 18 us at tt, mode_table bench). `pd` wins over
-`lp` and `rst`. Each wake-up run ramps the supply with `pd` high, releases
-it at 30 us with +2 fF on the bridge, and changes `lp` 200 us later on a
-chop-period boundary.
+toward `vss` (46 mV after 18 us at tt, 36 mV with `lp` high, mode_table
+bench). `pd` wins over `lp` and `rst`. Each wake-up run ramps the supply
+with `pd` high, releases it at 30 us with +2 fF on the bridge, and changes
+`lp` 200 us later on a chop-period boundary.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| Supply current with pd high, normal mode (wake_up) | 1 uA | 1.07 nA | 0.99 nA | 1.37 nA | 1.28 nA |
-| Supply current with pd high, lp high (wake_up_lp) | 1 uA | 1.47 nA | 0.99 nA | 46.25 nA | 2.32 nA |
-| Wake-up into normal mode, output within 1% (wake_up) | 200 us | 84.9 us | 89.5 us | 115.2 us | 125.1 us |
-| Wake-up into low-power mode, output within 1% (wake_up_lp) | 200 us | 83.8 us | 85.7 us | 70.6 us | 64.2 us |
-| lp raised while running, output within 1% (wake_up) | 200 us, tt and ss_cold | 90.0 us | 24.5 us |  |  |
-| lp lowered while running, output within 1% (wake_up_lp) | 200 us, tt and ss_cold | 75.5 us | 66.5 us |  |  |
+| Supply current with pd high, normal mode (wake_up) | 1 uA | 1.08 nA | 0.99 nA | 1.28 nA | 1.30 nA |
+| Supply current with pd high, lp high (wake_up_lp) | 1 uA | 1.48 nA | 1.00 nA | 46.16 nA | 2.34 nA |
+| Wake-up into normal mode, output within 1% (wake_up) | 200 us | 85.8 us | 103.2 us | 69.7 us | 68.2 us |
+| Wake-up into low-power mode, output within 1% (wake_up_lp) | 200 us | 88.4 us | 100.1 us | 75.5 us | 72.7 us |
+| Wake-up into normal mode, ripple within 0.3 mV (wake_up, project row wake_ripple) | 200 us | 59.5 us | 61.5 us | 47.5 us | 51.5 us |
+| Wake-up into low-power mode, ripple within 0.3 mV (wake_up_lp, project row wake_ripple_lp) | 200 us | 118.5 us | 116.5 us | 126.5 us | 98.5 us |
+| lp raised while running, output within 1% (wake_up) | 200 us, tt and ss_cold | 19.2 us | 51.2 us |  |  |
+| lp lowered while running, output within 1% (wake_up_lp) | 200 us, tt and ss_cold | 69.1 us | 71.1 us |  |  |
 
 The sense nodes start at `vcmi` after a wake-up, not centred, and the servo
-removes the level that this leaves at the amplifier outputs. The servo's own
-nodes drift to `vdd` in power-down and slew back with nanoamperes, so for
-the whole 200 us after `pd` falls the servo pushes the amplifier outputs
-apart and the output ripple stays above 0.3 mV in every one of these runs
-(`wake_ripple_us`), although the averaged output is settled. The same
-happens after a power-up. This is an open design fault, listed in
-signoff/pending, and doc/failures.rst records the preset that was tried.
+removes the level that this leaves at the amplifier outputs. In power-down a
+header cuts the servo's diode stacks from `vdd` and three switches pull its
+integrator, reference and mirror nodes to `vss`. After `pd` falls the stacks
+come back from below, where they conduct hard, and the integrating capacitor,
+which sits between the correcting pair's two gates, keeps the integrator at
+the reference as they rise. The ripple row is the time from `pd`'s fall
+until the ripple over four chop periods, sliding by one, stays within
+0.3 mV. The figures of this table come from `signoff sim
+signoff/channel.toml wake_up wake_up_lp --corner C --samples 0` on this
+commit.
 
 Each drawn cell has its own sign-off configuration, with one row on that
 cell alone:
