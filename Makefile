@@ -65,6 +65,7 @@ crossings: netlists layouts
 # CMFB phase margin over the ff_hot mismatch samples, outside CI
 cmfb-samples: netlists layouts
 	signoff sim crossings/cmfb_samples.toml cmfb_loop --corner ff_hot
+	signoff sim crossings/cmfb_samples.toml cmfb_loop_lp --corner ss_hot
 
 tcltest:
 	tclsh tests/all.tcl

@@ -88,9 +88,10 @@ does. The crossings of the ranges are in [doc/crossings.rst](doc/crossings.rst)
 and were not rerun with the low-power units.
 Every stack device keeps 50 mV of margin in each of the 30 samples at the
 four corners, read with the full-scale signal on a sense node that is not
-yet centred, as just after a release. The least CMFB phase margin over the
-30 ff_hot mismatch samples was 69.6 deg before the low-power units (`make
-cmfb-samples`, about 25 s), and was not rerun since.
+yet centred, as just after a release. Over 30 mismatch samples the least
+CMFB phase margin is 67.4 deg at ff_hot in normal mode and 58.0 deg at
+ss_hot in low-power mode, the corners with the least margin at the nominal
+point (`make cmfb-samples` on this commit, about 60 s).
 
 ### Low-power mode
 
