@@ -305,6 +305,9 @@ Power-down
 
 With ``pd`` high every bias line is forced to its rail, so only leakage
 flows: 0.99 to 1.30 nA in normal mode and 1.00 to 46.2 nA with ``lp`` high over
-the four corners (wake_up and wake_up_lp, a transient with the supply ramped while
-``pd`` is high). Its cause at ff_hot with ``lp`` high, the largest, has
-not been traced to a device.
+the four corners (wake_up and wake_up_lp, a transient with the supply ramped
+while ``pd`` is high). The largest, at ff_hot with ``lp`` high, is 45 nA of
+off-state leakage in the PMOS of amp_core's ``lp`` inverter (MLI1, 1/0.15),
+read from an operating point of the channel with its supply split by cell.
+The inverter draws it in low-power mode whether ``pd`` is high or not. A
+longer MLI1 would cut it, and is left for the redrawn amp_core.
