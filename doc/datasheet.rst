@@ -109,7 +109,7 @@ Low-power mode
 --------------
 
 Raise ``lp`` to halve the supply current. The figures in this section and
-the next come from the CI run on 0959390. The bias cell switches a second
+the next come from the CI run on 67533bc. The bias cell switches a second
 unit into R_B, so every bias current falls to 0.42 to 0.44 of its normal
 value, and every resistor that sets a level from a mirrored current switches
 a unit with it, so the telescopic stack keeps its margins. The load R_L
@@ -140,7 +140,7 @@ and the servo removes the level that this leaves at the amplifier outputs.
 Until it has, the output carries more than 0.3 mV of ripple at the chopping
 frequency: for 48 to 62 us after a wake-up into normal mode and 99 to
 127 us into low-power mode (``signoff sim signoff/channel.toml wake_up
-wake_up_lp --corner C --samples 0``). Average the output over whole chop
+wake_up_lp --corner C --samples 0``, and the CI run on 67533bc). Average the output over whole chop
 periods in that time, or wait for it.
 
 ================  ====  ====  =========================================
@@ -181,10 +181,7 @@ the output common mode spreads with a sigma of 8 to 9 mV.
 
 The table is generated from the values that ``signoff run`` leaves for each
 configuration. ``bash .ci/run`` makes it on every landing. The committed
-table comes from the CI run on 0959390 for the channel rows, and from
-``signoff sim signoff/channel.toml model --corner C`` and ``signoff run
-signoff/probes.toml`` on the commit after it for the model and probe rows,
-because that CI run stopped on the model bench before the probe rows.
+table comes from the CI run on 67533bc.
 
 Typical curves
 --------------

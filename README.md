@@ -33,14 +33,11 @@ simulates their extracted layouts (capacitance only), with estimated wire
 loads left on the nets between cells. bias, lpf and servo are schematics, so
 signoff's own table marks these rows as met on the schematic. The channel
 figures come from the `signoff run` of signoff/channel.toml that `bash
-.ci/run` made on commit 0959390, whose circuits and benches are those of
-this commit. That run stopped on the model bench at ff_hot, whose check of
-the ngspice log was mended afterwards, so the model rows come from `signoff
-sim signoff/channel.toml model --corner C` on this commit. To remake a figure,
-run `signoff sim signoff/channel.toml BENCH --corner C` with the bench named
-in the row. The stack and cascode margins read device probes, which only the
-schematics carry, so they come from `signoff run signoff/probes.toml` on
-this commit. The model rows come from
+.ci/run` made on commit 67533bc, whose circuits and benches are those of
+this commit. To remake a figure, run `signoff sim signoff/channel.toml BENCH
+--corner C` with the bench named in the row. The stack and cascode margins
+read device probes, which only the schematics carry, so they come from the
+same run's `signoff run signoff/probes.toml`. The model rows come from
 the real-number model, whose parameters the model bench takes from block runs
 at the same corner. Noise is an estimate from .noise. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the same figures with their
@@ -49,32 +46,32 @@ spread over mismatch, and the curves.
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
 | Channel gain, +-2 fF (channel) | 22 to 28 dB | 25.83 dB | 25.71 dB | 25.55 dB | 25.61 dB |
-| Channel gain over 30 samples (offset) | 22 to 28 dB | 25.22 to 26.28 | 24.88 to 26.32 | 25.09 to 25.90 | 25.13 to 25.96 |
+| Channel gain over 30 samples (offset) | 22 to 28 dB | 25.42 to 26.61 | 25.07 to 26.76 | 25.26 to 26.12 | 25.25 to 26.23 |
 | Channel gain, +-5 fF (fullscale) | 22 to 28 dB, tt | 25.83 dB |  |  |  |
-| Model channel gain, +-2 fF (model, project row) | 22 to 28 dB | 26.06 dB | 25.95 dB | 25.77 dB | 25.85 dB |
-| Model gain minus transistor gain (model) | 0.5 dB | 0.230 dB | 0.234 dB | 0.217 dB | 0.241 dB |
-| Nonlinearity over +-5 fF, model (model, stretch) | 0.5% | 0.0077% | 0.0096% | 0.0178% | 0.0132% |
-| Chopped input noise (noise; project row noise_budget, 10 nV/rtHz) | 25 nV/rtHz | 8.72 nV/rtHz | 7.85 nV/rtHz | 9.12 nV/rtHz | 9.13 nV/rtHz |
+| Model channel gain, +-2 fF (model, project row) | 22 to 28 dB | 26.06 dB | 25.94 dB | 25.77 dB | 25.84 dB |
+| Model gain minus transistor gain (model) | 0.5 dB | 0.225 dB | 0.229 dB | 0.212 dB | 0.235 dB |
+| Nonlinearity over +-5 fF, model (model, stretch) | 0.5% | 0.0056% | 0.0065% | 0.0165% | 0.0113% |
+| Chopped input noise (noise; project row noise_budget, 10 nV/rtHz) | 25 nV/rtHz | 8.71 nV/rtHz | 7.85 nV/rtHz | 9.12 nV/rtHz | 9.12 nV/rtHz |
 | Residual offset, abs(mean) + 3 sigma, 30 samples (offset) | 150 uV | 10.3 uV | 11.1 uV | 8.7 uV | 12.5 uV |
-| Servo residual at the amplifier output, abs(mean) + 3 sigma, 30 samples (offset, project row) | 1.5 mV | 1.08 mV | 1.03 mV | 1.09 mV | 1.12 mV |
-| Output ripple, worst of 30 samples (offset, project row) | 0.3 mV pp | 0.070 mV | 0.065 mV | 0.080 mV | 0.088 mV |
+| Servo residual at the amplifier output, abs(mean) + 3 sigma, 30 samples (offset, project row) | 1.5 mV | 1.07 mV | 1.03 mV | 1.10 mV | 1.09 mV |
+| Output ripple, worst of 30 samples (offset, project row) | 0.3 mV pp | 0.072 mV | 0.064 mV | 0.077 mV | 0.085 mV |
 | Servo unity-gain frequency (servo_loop, project row) | 1.2 to 10 kHz | 3.79 kHz | 3.34 kHz | 4.16 kHz | 4.45 kHz |
-| Servo phase margin (servo_loop, project row) | 60 deg | 73.0 deg | 73.2 deg | 72.9 deg | 72.0 deg |
-| Output change for 1 mV forced at the input, servo closed (servo_loop, project row) | 200 uV | 5.8 uV | 7.0 uV | 5.7 uV | 6.3 uV |
+| Servo phase margin (servo_loop, project row) | 60 deg | 73.2 deg | 73.4 deg | 73.2 deg | 72.3 deg |
+| Output change for 1 mV forced at the input, servo closed (servo_loop, project row) | 200 uV | 6.0 uV | 7.2 uV | 5.9 uV | 6.5 uV |
 | Filter loss at 1 kHz (lpf_ac, project row) | 0.1 dB | 0.043 dB | 0.064 dB | 0.027 dB | 0.026 dB |
-| Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 8.14 MHz | 7.45 MHz | 8.98 MHz | 8.98 MHz |
-| CMFB phase margin (cmfb_loop) | 55 deg | 66.8 deg | 67.8 deg | 68.6 deg | 65.8 deg |
+| Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 8.15 MHz | 7.45 MHz | 8.98 MHz | 8.98 MHz |
+| CMFB phase margin (cmfb_loop) | 55 deg | 66.8 deg | 67.8 deg | 68.7 deg | 65.8 deg |
 | Bias settled after a 10 us ramp (startup) | 10 us | 5.86 us | 7.39 us | 3.95 us | 5.80 us |
 | Ready after the end of the ramp (startup, project row) | 10 us | 5.70 us | 6.69 us | 3.52 us | 5.71 us |
 | Ready after the bias cell's current settles (startup, project row) | 0 to 10 us | 5.56 us | 5.06 us | 3.52 us | 5.34 us |
 | Supply current (channel) | 300 uA at tt | 292.6 uA | 210.1 uA | 379.2 uA | 382.8 uA |
 | Input capacitance a side (amp_ac, project row) | 450 to 550 fF | 525 fF | 549 fF | 524 fF | 515 fF |
-| Least stack margin over 30 samples, schematic (headroom, project row) | 50 mV | 66.2 mV | 58.0 mV | 57.2 mV | 60.7 mV |
+| Least stack margin over 30 samples, schematic (headroom, project row) | 50 mV | 69.3 mV | 63.0 mV | 61.0 mV | 63.9 mV |
 | Stack margin without mismatch, schematic (headroom, project row) | 50 mV | 78.1 mV | 71.9 mV | 72.8 mV | 72.8 mV |
-| Least CMFB and bias cascode margin over 30 samples, schematic (headroom, project row) | 25 mV | 266 mV | 128 mV | 241 mV | 141 mV |
+| Least CMFB and bias cascode margin over 30 samples, schematic (headroom, project row) | 25 mV | 261 mV | 129 mV | 242 mV | 134 mV |
 | Sense-node common mode 10 us after the ramp (startup, project row) | 5 mV | -2.66 mV | -3.75 mV | -2.44 mV | -2.98 mV |
 | Sense-node operating point minus vcmi (sense_recovery, project row) | 10 mV | -0.23 mV | -0.34 mV | -0.46 mV | -0.65 mV |
-| Recovery of a step up / down to 1 mV (sense_recovery, project row) | 10 ms | 3.28 / 1.88 ms | 5.24 / 2.69 ms | 2.37 / 1.48 ms | 3.32 / 2.10 ms |
+| Recovery of a step up / down to 1 mV (sense_recovery, project row) | 10 ms | 3.27 / 1.88 ms | 5.24 / 2.68 ms | 2.37 / 1.48 ms | 3.33 / 2.10 ms |
 | Bias network's noise share (noise, project row) | 1.5 nV/rtHz | 0.85 nV/rtHz | 0.59 nV/rtHz | 1.08 nV/rtHz | 0.92 nV/rtHz |
 
 The corners are tt at 1.8 V and 27 C, ss_cold at 1.7 V and -40 C with high
@@ -106,21 +103,21 @@ as their normal-mode rows are, with the clocks at 500 kHz.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| Channel gain, +-2 fF (mode_step) | 22 to 28 dB | 25.79 dB | 25.73 dB | 25.56 dB | 25.57 dB |
-| Gain minus normal-mode gain (mode_step) | -0.5 to 0.5 dB | -0.036 dB | 0.012 dB | 0.013 dB | -0.036 dB |
-| Channel gain over 30 samples (offset_lp) | 22 to 28 dB | 25.02 to 26.36 | 24.71 to 26.45 | 24.93 to 26.03 | 24.92 to 26.04 |
-| Chopped input noise (noise_lp) | 25 nV/rtHz | 12.52 nV/rtHz | 11.03 nV/rtHz | 13.20 nV/rtHz | 13.16 nV/rtHz |
-| Residual offset, abs(mean) + 3 sigma, 30 samples (offset_lp) | 150 uV | 5.3 uV | 6.0 uV | 4.8 uV | 6.5 uV |
-| Servo residual, abs(mean) + 3 sigma, 30 samples (offset_lp) | 1.5 mV | 1.13 mV | 1.11 mV | 1.17 mV | 1.18 mV |
-| Output ripple, worst of 30 samples (offset_lp) | 0.3 mV pp | 0.148 mV | 0.129 mV | 0.170 mV | 0.180 mV |
-| Servo unity-gain frequency (servo_loop_lp) | 1.2 to 10 kHz | 3.11 kHz | 2.73 kHz | 3.39 kHz | 3.64 kHz |
-| Servo phase margin (servo_loop_lp) | 60 deg | 68.3 deg | 68.2 deg | 68.4 deg | 67.5 deg |
-| Amplifier -3 dB bandwidth (amp_ac_lp) | 3 MHz | 3.59 MHz | 3.34 MHz | 3.93 MHz | 3.90 MHz |
+| Channel gain, +-2 fF (mode_step) | 22 to 28 dB | 25.80 dB | 25.73 dB | 25.57 dB | 25.57 dB |
+| Gain minus normal-mode gain (mode_step) | -0.5 to 0.5 dB | -0.036 dB | 0.013 dB | 0.013 dB | -0.035 dB |
+| Channel gain over 30 samples (offset_lp) | 22 to 28 dB | 25.32 to 26.70 | 25.08 to 26.89 | 25.18 to 26.31 | 25.15 to 26.36 |
+| Chopped input noise (noise_lp) | 25 nV/rtHz | 12.50 nV/rtHz | 11.02 nV/rtHz | 13.18 nV/rtHz | 13.14 nV/rtHz |
+| Residual offset, abs(mean) + 3 sigma, 30 samples (offset_lp) | 150 uV | 5.3 uV | 6.0 uV | 4.9 uV | 6.4 uV |
+| Servo residual, abs(mean) + 3 sigma, 30 samples (offset_lp) | 1.5 mV | 1.14 mV | 1.11 mV | 1.17 mV | 1.19 mV |
+| Output ripple, worst of 30 samples (offset_lp) | 0.3 mV pp | 0.148 mV | 0.127 mV | 0.169 mV | 0.178 mV |
+| Servo unity-gain frequency (servo_loop_lp) | 1.2 to 10 kHz | 3.11 kHz | 2.73 kHz | 3.40 kHz | 3.65 kHz |
+| Servo phase margin (servo_loop_lp) | 60 deg | 68.6 deg | 68.4 deg | 68.8 deg | 67.9 deg |
+| Amplifier -3 dB bandwidth (amp_ac_lp) | 3 MHz | 3.60 MHz | 3.34 MHz | 3.93 MHz | 3.90 MHz |
 | CMFB phase margin (cmfb_loop_lp) | 55 deg | 61.6 deg | 62.1 deg | 60.1 deg | 58.9 deg |
-| Least stack margin over 30 samples, schematic (headroom_lp) | 50 mV | 70.3 mV | 57.3 mV | 66.6 mV | 65.3 mV |
-| Least CMFB and bias cascode margin over 30 samples, schematic (headroom_lp) | 25 mV | 367 mV | 212 mV | 261 mV | 326 mV |
+| Least stack margin over 30 samples, schematic (headroom_lp) | 50 mV | 73.3 mV | 63.0 mV | 69.7 mV | 68.4 mV |
+| Least CMFB and bias cascode margin over 30 samples, schematic (headroom_lp) | 25 mV | 366 mV | 212 mV | 262 mV | 324 mV |
 | Ready after the bias cell's current settles (startup_lp) | 0 to 10 us | 5.74 us | 5.24 us | 4.72 us | 6.36 us |
-| Sense-node recovery, worse direction (sense_recovery_lp) | 10 ms at ss_cold |  | 5.71 ms |  |  |
+| Sense-node recovery, worse direction (sense_recovery_lp) | 10 ms at ss_cold |  | 5.70 ms |  |  |
 | Supply current (mode_step) | 135 uA at tt | 126.5 uA |  |  |  |
 
 ### Power-down and wake-up
@@ -152,9 +149,7 @@ come back from below, where they conduct hard, and the integrating capacitor,
 which sits between the correcting pair's two gates, keeps the integrator at
 the reference as they rise. The ripple row is the time from `pd`'s fall
 until the ripple over four chop periods, sliding by one, stays within
-0.3 mV. The figures of this table come from `signoff sim
-signoff/channel.toml wake_up wake_up_lp --corner C --samples 0` on this
-commit.
+0.3 mV.
 
 Each drawn cell has its own sign-off configuration, with one row on that
 cell alone:
@@ -208,11 +203,11 @@ make sim
 make test
 ```
 
-On one 8-core machine, `bash .ci/run` on commit 2acf20c, whose circuits and
-benches are those of this commit, took 2,481 s of wall time and 279 CPU
-minutes (276.0 user, 3.4 system), against the specification's aim of 30
-minutes. The channel configuration's rows took 1,956 s and its planted
-faults 268 s, and every configuration ended in SIGNOFF PASS. The low-power
+On one 8-core machine, `bash .ci/run` on commit 67533bc, whose circuits and
+benches are those of this commit, took 1,850 s of wall time and 212 CPU
+minutes (209.2 user, 2.9 system), against the specification's aim of 30
+minutes. The channel configuration's rows took 1,402 s and its planted
+faults 230 s, and every configuration ended in SIGNOFF PASS. The low-power
 mismatch deck is the largest new cost: 120 runs of about 40 CPU-s each,
 with its first pass cut to one period and its time step to 1/200 of the
 2 us period. The two wake-up benches add eight runs of 430 us
