@@ -1,8 +1,9 @@
-* Wake-up from power-down, then a mode change
+* Wake-up from power-down
 
 .include netlist/channel.spice
 
-.param dcap=2f t_wake=30u t_toggle=230.4u
+.param dcap=2f t_wake=30u tchop={(1+lp_start)*1u}
+.csparam wake_time={t_wake} stop_time={t_wake+200.5u}
 
 * supply ramp of 10 us from 1 us with pd held high
 vdd vdd 0 pwl(0 0 1u 0 11u {vdd})
@@ -11,20 +12,17 @@ rvcmi vcmi_src vcmi 10k
 vvm vm_src 0 0.6
 rvm vm_src vm 50
 
-* pd falls at t_wake, lp changes at t_toggle
+* pd falls at t_wake, lp is held at lp_start
 vpd pd_src 0 pwl(0 0 1u 0 11u {vdd} {t_wake} {vdd} {t_wake+2n} 0)
 rpd pd_src pd 1k
-vlp lp_src 0 pwl(0 0 1u 0 11u {lp_start*vdd} {t_toggle} {lp_start*vdd} {t_toggle+2n} {vdd-lp_start*vdd})
+vlp lp_src 0 pwl(0 0 1u 0 11u {lp_start*vdd})
 rlp lp_src lp 1k
 vrst rst_src 0 0
 rrst rst_src rst 1k
 
-* Clock pair at 1 MHz or 500 kHz as lp selects. Both rise at t_toggle +
-* 0.1 us and are low just before, so the change is free of glitches.
-vfast fast 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-vslow slow 0 pulse(0 {vdd} 0.5u 2n 2n 998n 2u)
-bclk clk_src 0 v = (time < {t_toggle} ? {lp_start} : {1-lp_start}) ? v(slow) : v(fast)
-bclkb clkb_src 0 v = {vdd} - ((time < {t_toggle} ? {lp_start} : {1-lp_start}) ? v(slow) : v(fast))
+* clock pair at 1 MHz, or 500 kHz with lp high, rising at 0.5 us
+vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n {tchop/2-2n} {tchop})
+vclkb clkb_src 0 pulse({vdd} 0 0.5u 2n 2n {tchop/2-2n} {tchop})
 rclk clk_src clk 200
 rclkb clkb_src clkb 200
 
@@ -49,7 +47,14 @@ cload_ready ready 0 50f
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(aoutp) v(aoutn) v(ready) i(vdd)
-tran 10n 430.4u 0 10n
+
+* the wake-up and the end of the run, for the post script
+let span = 1e6*wake_time
+echo "wake_at_us = $&span"
+let span = 1e6*stop_time
+echo "stop_us = $&span"
+set stop = "$&stop_time"
+tran 10n $stop 0 10n
 
 * power-down levels while pd is high
 meas tran pd_idd avg i(vdd) from=20u to=29u

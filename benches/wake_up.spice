@@ -1,4 +1,4 @@
-saiga-chop wake-up into normal mode and change to low-power mode
+saiga-chop wake-up into normal mode
 
 .param lp_start=0
 .include benches/wake_body.spice

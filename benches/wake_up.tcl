@@ -1,81 +1,42 @@
-# Wake-up and mode-change settling
+# Wake-up settling and ripple
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root scripts]
 package require saiga::measure 1.0
 cd $env(SIGNOFF_DIR)
 
-# Periods of the mode before and after the change, from the lp level at wake
+# chop period of the mode woken into, times of the wake-up and the end of
+# the run from the deck; the clocks rise at 0.5 us and every period after
 lassign $argv lpStart
-set wake 30e-6
-set toggle 230.4e-6
-set firstEdge 30.5e-6
-set changeEdge 230.5e-6
-set stop 430.4e-6
+set period [expr {$lpStart ? 2e-6 : 1e-6}]
+set wake [expr {1e-6 * [saiga::measure::logged run.log wake_at_us]}]
+set stop [expr {1e-6 * [saiga::measure::logged run.log stop_us]}]
+set firstEdge [expr {$wake + 0.5e-6}]
 set band 0.01
 set rippleLimit 0.3e-3
-if {$lpStart} {
-    set periods [list 2e-6 1e-6]
-} else {
-    set periods [list 1e-6 2e-6]
-}
 
 puts "reading wake.txt"
 set data [saiga::measure::wave::read wake.txt]
 lassign [saiga::measure::wave::vector $data vo] time vo
 
-# Return the mid-times and means of each whole period from start to end.
-proc period_means {time values start end period} {
-    set mids {}
-    set means {}
-    set count [expr {int(floor(($end - $start) / $period + 1e-9))}]
-    for {set k 0} {$k < $count} {incr k} {
-        set from [expr {$start + $k * $period}]
-        lappend mids [expr {$from + $period / 2.0}]
-        lappend means [saiga::measure::wave::average $time $values $from $period 1]
-    }
-    return [list $mids $means]
-}
-
-# Return the settling time after start of the period means into a band
-# around the mean of the last ten periods, and that mean. A run whose last
-# period is still outside the band reports 1000 us, so that its row fails
-# with a figure.
-proc settle_after {mids means start band} {
-    set final [expr {[tcl::mathop::+ {*}[lrange $means end-9 end]] / 10.0}]
-    set first [lindex $mids 0]
-    if {[catch {saiga::measure::settle::time $mids $band $first \
-            output $means $final} settled]} {
-        if {![string match "never settled*" $settled]} {
-            error $settled
-        }
-        puts "wake_up: $settled"
-        return [list 1e-3 $final]
-    }
-    return [list [expr {$settled + $first - $start}] $final]
-}
-
-# settle after the wake-up
-lassign $periods before after
-lassign [period_means $time $vo $firstEdge $changeEdge $before] mids means
-lassign [settle_after $mids $means $wake $band] settled final
+# Settle after the wake-up, into a band around the mean of the last ten
+# periods. A run whose last period is still outside the band reports
+# 1000 us, so that its row fails with a figure.
+lassign [saiga::measure::wave::period_means $time $vo $firstEdge $stop $period] \
+    mids means
+set final [expr {[tcl::mathop::+ {*}[lrange $means end-9 end]] / 10.0}]
+set settled [saiga::measure::settle::means $mids $means $band $final $wake 1e-3]
 puts [saiga::measure::figure wake_us [expr {1e6 * $settled}]]
 puts [saiga::measure::figure wake_output_mv [expr {1e3 * $final}]]
 
 # Find when the ripple, over four periods sliding by one, last exceeds its
 # limit after the wake-up.
 set rippleAt $firstEdge
-set count [expr {int(floor(($changeEdge - $firstEdge) / $before + 1e-9)) - 4}]
+set count [expr {int(floor(($stop - $firstEdge) / $period + 1e-9)) - 4}]
 for {set k 0} {$k <= $count} {incr k} {
-    set from [expr {$firstEdge + $k * $before}]
-    if {[saiga::measure::ripple::peak $time $vo $from $before 4] > $rippleLimit} {
-        set rippleAt [expr {$from + 4 * $before}]
+    set from [expr {$firstEdge + $k * $period}]
+    if {[saiga::measure::ripple::peak $time $vo $from $period 4] > $rippleLimit} {
+        set rippleAt [expr {$from + 4 * $period}]
     }
 }
 puts [saiga::measure::figure wake_ripple_us [expr {1e6 * ($rippleAt - $wake)}]]
-
-# settle after the mode change
-lassign [period_means $time $vo $changeEdge $stop $after] mids means
-lassign [settle_after $mids $means $toggle $band] settled final
-puts [saiga::measure::figure mode_change_us [expr {1e6 * $settled}]]
-puts [saiga::measure::figure mode_change_output_mv [expr {1e3 * $final}]]

@@ -1,4 +1,4 @@
-saiga-chop wake-up into low-power mode and change to normal mode
+saiga-chop wake-up into low-power mode
 
 .param lp_start=1
 .include benches/wake_body.spice

@@ -53,7 +53,9 @@ that phase.
 Operating conditions
 --------------------
 
-These are the conditions under which every figure below was simulated.
+These are the conditions under which every figure below was simulated,
+except the ready times of the startup bench, which loads ``ready`` with
+10 fF (Power-up and reset).
 
 =====================  =====================================================
 Quantity               Condition
@@ -79,25 +81,40 @@ capacitors), ff_hot (1.9 V, 85 C, low resistors and capacitors) and ss_hot
 Power-up and reset
 ------------------
 
-Raise ``rst`` with the supply and hold it until ``vdd``, ``vcmi``, ``vm`` and
-both clock phases are valid. While ``rst`` is high, and until the bias cell
-asserts its internal ``ready``, both sense nodes are held at ``vcmi``. Ready
-rises 3.5 to 6.7 us after the end of a 10 us supply ramp, 3.5 to 5.6 us
-after the bias cell's own current has settled, and every bias current is
-settled within 7.4 us of the ramp's end (startup bench, all four corners). After
-the release the sense nodes are held by a bias network of about 1 Gohm, so
-their common mode needs no refresh.
+Hold ``pd`` high through the supply ramp and release it once ``vdd``,
+``vcmi``, ``vm`` and both clock phases are valid. With ``pd`` low through
+the ramp, the servo's integrator starts at the supply, and the servo's
+current and the output settle far more slowly than after a wake-up from
+``pd`` (Power-down below). Raise ``rst`` with the supply and hold it until
+the same sources are valid. While ``rst`` is high, and until the bias cell
+asserts its internal ``ready``, both sense nodes are held at ``vcmi``.
+
+The startup bench ramps the supply over 10 us with ``pd`` low and runs the
+bias cell, the amplifier, the demodulator and the filter, without the
+servo, with 10 fF on ``ready``. There, ready rises 3.5 to 6.7 us after the
+end of the ramp and 3.5 to 5.6 us after the bias cell's own current has
+settled, and the bias cell's and the amplifier's supply currents are within
+1% of their operating points at most 7.4 us after the ramp's end (all four
+corners). The 50 fF on ``ready`` of the operating conditions delays ready
+further, because its pull-up is a current-starved device. After a ramp with
+``pd`` low the servo's current settles later than the others, because its
+integrator starts at the supply. After the release the sense nodes are held
+by a bias network of about 1 Gohm, so their common mode needs no refresh.
 
 The demodulated output is valid within a few chopping periods of the release.
 The filtered output follows the filter's pole, 10.0 kHz at tt, 8.2 kHz at
 ss_cold, 12.6 kHz at ff_hot and 13.0 kHz at ss_hot (``signoff sim
 signoff/channel.toml lpf_ac --corner C``). Its time constant is 12.2 to
-19.4 us, so allow 135 us for 0.1% settling at ss_cold. The offset servo
-settles with its own loop (unity gain at 3.3 to 4.4 kHz), so the DC level
-that a release leaves at the amplifier outputs decays with a time constant
-of about 40 us, and the ripple that it causes with it. If a source
-arrives after ``rst`` has been released, the sense nodes recover through the
-bias network within a few milliseconds, and the gain read 20 us after the
+19.4 us, so the filter's own 0.1% settling takes 135 us at ss_cold. The
+output reaches 0.1% only once the sense nodes have centred: a release
+leaves them off centre by dC Vm / Ctot, and the bias network recentres them
+over about a millisecond. After a wake-up from ``pd`` the offset servo
+(unity gain at 3.3 to 4.4 kHz) removes the DC level that the release leaves
+at the amplifier outputs with a time constant of about 40 us, and the
+ripple that it causes with it. After a supply ramp with ``pd`` low it does
+not, because the servo then starts from the supply. If a source arrives
+after ``rst`` has been released, the sense nodes recover through the bias
+network within a few milliseconds, and the gain read 20 us after the
 release differs by 0.05 dB or less from normal operation (power_order bench
 at ss_cold).
 
@@ -116,8 +133,19 @@ a unit with it, so the telescopic stack keeps its margins. The load R_L
 gains a unit that keeps the gain within 0.04 dB of the normal mode's at
 every corner. Run the chopping clock at 500 kHz in this mode, because the
 amplifier's output pole halves with its current, and change ``lp`` and the
-clock rate together at a chop-period boundary. The output settles to 1% of
-its new value 25 to 90 us after the change (tt and ss_cold).
+clock rate together at a chop-period boundary. When ``lp`` falls, ``ready``
+falls while the bias re-settles, the hold recentres the sense nodes, and
+the output is within 1% of the settled normal-mode output 67 to 83 us after
+the change (tt and ss_cold, mode_change_normal bench). When ``lp`` rises,
+the output falls more than 1% below the settled low-power output and stays
+there for longer than 200 us at tt and ss_cold: 292 us at tt, and at
+ss_cold it is still 2.4% low 300 us after the change (mode_change bench).
+The tail current falls, so the input pair's common source drops and carries
+the sense nodes' common mode down through the pair's gate capacitance, and
+that common mode returns only through the bias network. The project row
+for raising ``lp`` is unmet and stands in the pending list. Both benches
+start centred in the old mode at +2 fF and read the output against the
+settled output of the new mode at the same corner.
 
 The noise rises to 12.5 nV/rtHz at tt, because the devices' currents fall
 while their widths stay, and the bandwidth into the channel's load is

@@ -693,3 +693,25 @@ RL1L's voltage at ss_hot, and RSD's W 40 um switch 0.997%. They are now
 W 18 um and W 48 um, at 0.89% and 0.83%. Widening RDEG's switch to W 32 um
 as well grew its row into RDEG's gate strap, and LVS found ``etb`` shorted
 to ``lp``. It stays W 28 um, at 0.96% of RDEGL at ss_hot.
+
+Mode-change row read against its own run
+----------------------------------------
+
+The mode-change row read its settling against the mean of the last ten
+chop periods of the same run, 200 us after ``lp`` changed, and passed at
+19 to 51 us. That mean was itself still low. Raising ``lp`` lowers the tail
+current, so the input pair's common source drops and carries the floating
+sense nodes' common mode down through the pair's gate capacitance, and it
+returns only through the bias network. Read against the settled low-power
+output of a run started centred, the output is 1.6% low 200 us after the
+change at tt and 3.4% at ss_cold, and within 1% only after 292 us at tt
+(``signoff sim signoff/channel.toml mode_change --corner C --samples 0``).
+The benches mode_change and mode_change_normal now start centred in the old
+mode and read against a centred run of the new mode at the same corner. The
+row for raising ``lp`` is unmet and stands in signoff/pending. No circuit
+change has been tried yet. The same reading found three statements in the
+datasheet that held only under narrower conditions: the start-up settling
+left out the servo, which starts from the supply when ``pd`` is low through
+the ramp; the 135 us settling left out the sense nodes' centring; and the
+ready times were read with 10 fF on ``ready``, not the 50 fF of the
+operating conditions. The datasheet now states each condition.

@@ -152,6 +152,22 @@ test wave-average-8 {uneven steps in memory} -body {
     saiga::measure::wave::average {0 0.1 0.7 1.2 2} {0 1 7 12 20} 0.5 0.5 2
 } -match near -result {10 1e-12}
 
+# Means of whole periods along a linear ramp
+test wave-period-means-1 {three periods and their mid-times} -body {
+    lassign [caseVector ramp.txt v(ramp)] time ramp
+    lassign [saiga::measure::wave::period_means $time $ramp 0 3e-6 1e-6] mids means
+    list [lmap mid $mids {format %.2e $mid}] [lmap mean $means {format %.6f $mean}]
+} -result {{5.00e-07 1.50e-06 2.50e-06} {0.110000 0.130000 0.150000}}
+
+test wave-period-means-2 {a part period at the end is left out} -body {
+    lassign [caseVector ramp.txt v(ramp)] time ramp
+    llength [lindex [saiga::measure::wave::period_means $time $ramp 0 2.9e-6 1e-6] 1]
+} -result 2
+
+test wave-period-means-error-1 {no whole period} -body {
+    saiga::measure::wave::period_means {0 1 2} {0 1 2} 0 0.5 1
+} -returnCodes error -result {no whole period of 1.0 s between 0.0 s and 0.5 s}
+
 # Reject a window the record cannot give
 test wave-average-error-1 {a truncated run} -body {
     lassign [caseVector truncated.txt v(outp)] time outp

@@ -52,6 +52,22 @@ proc ::saiga::measure::settle::time {scale band start args} {
     return $latest
 }
 
+# Return when a series of period means, given at the periods' mid-times,
+# last entered a band around reference, measured from start (s), which may
+# lie before the first mid-time. A series whose last mean is outside the
+# band returns never, so that a bench can report a failing figure.
+proc ::saiga::measure::settle::means {mids means band reference start never} {
+    set start [::saiga::measure::Number $start "start time"]
+    set first [lindex $mids 0]
+    if {[catch {time $mids $band $first output $means $reference} settled]} {
+        if {![string match "never settled*" $settled]} {
+            error $settled
+        }
+        return $never
+    }
+    return [expr {$settled + $first - $start}]
+}
+
 # Find when one signal last entered its band, measured from start.
 proc ::saiga::measure::settle::Entry {scale start band name values reference} {
     set reference [::saiga::measure::Number $reference "reference of $name"]

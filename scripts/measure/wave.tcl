@@ -129,6 +129,25 @@ proc ::saiga::measure::wave::average {scale values t0 period n} {
     return [expr {[Integral $scale $values $start $end] / ($n * $period)}]
 }
 
+# Return the mid-times and the means of each whole period from start to
+# end, as two lists. A part period at the end is left out.
+proc ::saiga::measure::wave::period_means {scale values start end period} {
+    lassign [Window $start $period 1] start period
+    set end [::saiga::measure::Number $end "window end"]
+    set count [expr {int(floor(($end - $start) / $period + 1e-9))}]
+    if {$count < 1} {
+        error "no whole period of $period s between $start s and $end s"
+    }
+    set mids {}
+    set means {}
+    for {set k 0} {$k < $count} {incr k} {
+        set from [expr {$start + $k * $period}]
+        lappend mids [expr {$from + $period / 2.0}]
+        lappend means [average $scale $values $from $period 1]
+    }
+    return [list $mids $means]
+}
+
 # Return the cos and sin parts, amplitude and phase (rad) of harmonic k of
 # values over n whole periods from t0. The component reads
 # amplitude * cos(2 pi k (t - t0) / period - phase).

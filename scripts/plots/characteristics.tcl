@@ -33,7 +33,7 @@ set rows {
     channel input_capacitance   "Input capacitance a side, 1 MHz"            extracted
     channel cmfb_phase_margin   "CMFB phase margin"                          extracted
     channel startup             "Bias settled after a 10 us supply ramp"     extracted
-    channel ready_after_ramp    "Ready after the end of the ramp"            extracted
+    channel ready_after_ramp    "Ready after the end of the ramp, 10 fF on ready" extracted
     channel sense_common_mode   "Sense-node common mode minus vcmi after start-up" extracted
     channel sense_recovery_up   "Sense-node recovery after a 60 mV step up"  extracted
     channel sense_recovery_down "Sense-node recovery after a 60 mV step down" extracted
@@ -47,7 +47,7 @@ set rows {
     channel supply_current_pd   "Power-down: supply current"                 extracted
     channel wake_up             "Wake-up into normal mode, output within 1%" extracted
     channel wake_up_lp          "Wake-up into low-power mode, output within 1%" extracted
-    channel mode_change         "Change to low-power mode, output within 1%" extracted
+    channel mode_change_normal  "Change to normal mode, output within 1%"    extracted
 }
 
 # Read the [[spec]] blocks of a configuration and the files it includes.

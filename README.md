@@ -62,8 +62,8 @@ spread over mismatch, and the curves.
 | Amplifier -3 dB bandwidth (amp_ac) | 6 MHz | 8.15 MHz | 7.45 MHz | 8.98 MHz | 8.98 MHz |
 | CMFB phase margin (cmfb_loop) | 55 deg | 66.8 deg | 67.8 deg | 68.7 deg | 65.8 deg |
 | Bias settled after a 10 us ramp (startup) | 10 us | 5.86 us | 7.39 us | 3.95 us | 5.80 us |
-| Ready after the end of the ramp (startup, project row) | 10 us | 5.70 us | 6.69 us | 3.52 us | 5.71 us |
-| Ready after the bias cell's current settles (startup, project row) | 0 to 10 us | 5.56 us | 5.06 us | 3.52 us | 5.34 us |
+| Ready after the end of the ramp, 10 fF on ready (startup, project row) | 10 us | 5.70 us | 6.69 us | 3.52 us | 5.71 us |
+| Ready after the bias cell's current settles, 10 fF on ready (startup, project row) | 0 to 10 us | 5.56 us | 5.06 us | 3.52 us | 5.34 us |
 | Supply current (channel) | 300 uA at tt | 292.6 uA | 210.1 uA | 379.2 uA | 382.8 uA |
 | Input capacitance a side (amp_ac, project row) | 450 to 550 fF | 525 fF | 549 fF | 524 fF | 515 fF |
 | Least stack margin over 30 samples, schematic (headroom, project row) | 50 mV | 69.3 mV | 63.0 mV | 61.0 mV | 63.9 mV |
@@ -116,7 +116,7 @@ as their normal-mode rows are, with the clocks at 500 kHz.
 | CMFB phase margin (cmfb_loop_lp) | 55 deg | 61.6 deg | 62.1 deg | 60.1 deg | 58.9 deg |
 | Least stack margin over 30 samples, schematic (headroom_lp) | 50 mV | 73.3 mV | 63.0 mV | 69.7 mV | 68.4 mV |
 | Least CMFB and bias cascode margin over 30 samples, schematic (headroom_lp) | 25 mV | 366 mV | 212 mV | 262 mV | 324 mV |
-| Ready after the bias cell's current settles (startup_lp) | 0 to 10 us | 5.74 us | 5.24 us | 4.72 us | 6.36 us |
+| Ready after the bias cell's current settles, 10 fF on ready (startup_lp) | 0 to 10 us | 5.74 us | 5.24 us | 4.72 us | 6.36 us |
 | Sense-node recovery, worse direction (sense_recovery_lp) | 10 ms at ss_cold |  | 5.70 ms |  |  |
 | Supply current (mode_step) | 135 uA at tt | 126.5 uA |  |  |  |
 
@@ -127,8 +127,12 @@ With `pd` high the beta loop is held off and its start-up cannot kick,
 stops, the servo's among them. The amplifier and channel outputs then fall
 toward `vss` (46 mV after 18 us at tt, 36 mV with `lp` high, mode_table
 bench). `pd` wins over `lp` and `rst`. Each wake-up run ramps the supply
-with `pd` high, releases it at 30 us with +2 fF on the bridge, and changes
-`lp` 200 us later on a chop-period boundary.
+with `pd` high and releases it at 30 us with +2 fF on the bridge. Each
+mode-change run starts centred in one mode at +2 fF, with the filter, the
+sense nodes and the servo preset as the channel bench presets them, changes
+`lp` and the clock rate together on a chop-period boundary, and reads the
+output against the settled output of the new mode at the same corner, from a
+run started centred in that mode.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
@@ -138,8 +142,8 @@ with `pd` high, releases it at 30 us with +2 fF on the bridge, and changes
 | Wake-up into low-power mode, output within 1% (wake_up_lp) | 200 us | 88.4 us | 100.1 us | 75.5 us | 72.7 us |
 | Wake-up into normal mode, ripple within 0.3 mV (wake_up, project row wake_ripple) | 200 us | 59.5 us | 61.5 us | 47.5 us | 51.5 us |
 | Wake-up into low-power mode, ripple within 0.3 mV (wake_up_lp, project row wake_ripple_lp) | 200 us | 118.5 us | 116.5 us | 126.5 us | 98.5 us |
-| lp raised while running, output within 1% (wake_up) | 200 us, tt and ss_cold | 19.2 us | 51.2 us |  |  |
-| lp lowered while running, output within 1% (wake_up_lp) | 200 us, tt and ss_cold | 69.1 us | 71.1 us |  |  |
+| lp raised while running, output within 1% (mode_change, unmet) | 200 us, tt and ss_cold | 292.0 us, fails | over 300 us, fails |  |  |
+| lp lowered while running, output within 1% (mode_change_normal) | 200 us, tt and ss_cold | 67.5 us | 83.2 us |  |  |
 
 The sense nodes start at `vcmi` after a wake-up, not centred, and the servo
 removes the level that this leaves at the amplifier outputs. In power-down a
@@ -150,6 +154,15 @@ which sits between the correcting pair's two gates, keeps the integrator at
 the reference as they rise. The ripple row is the time from `pd`'s fall
 until the ripple over four chop periods, sliding by one, stays within
 0.3 mV.
+
+Raising `lp` while running misses its project row, and the row stands in
+signoff/pending. When the tail current falls, the input pair's common source
+drops and carries the floating sense nodes' common mode down through the
+pair's gate capacitance. It returns only through the bias network of about
+1 Gohm, so the output stays more than 1% low for longer than 200 us at tt
+and ss_cold: 1.6% low 200 us after the change at tt and 3.4% at ss_cold.
+Lowering `lp` meets its row, because `ready` falls while the bias re-settles
+and the hold recentres the sense nodes.
 
 Each drawn cell has its own sign-off configuration, with one row on that
 cell alone:
@@ -250,8 +263,11 @@ next step is a cheaper deck, not fewer rows.
 
 For dC > 0, `outp - outn` is positive.
 
-In normal operation the system raises `rst` with the supply and holds it
-until `vdd`, `vcmi`, `vm` and both clock phases are valid. While `rst` is
+In normal operation the system holds `pd` high through the supply ramp and
+releases it once `vdd`, `vcmi`, `vm` and both clock phases are valid,
+because with `pd` low through the ramp the servo's integrator starts at the
+supply and the output settles far more slowly. It also raises `rst` with the
+supply and holds it until the same sources are valid. While `rst` is
 high, or until the bias cell asserts `ready`, both sense nodes are held at
 `vcmi`. After the release the sense nodes are held by a bias network of
 about 1 Gohm, which also brings them back within a few milliseconds when a
