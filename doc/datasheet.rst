@@ -126,7 +126,7 @@ Low-power mode
 --------------
 
 Raise ``lp`` to halve the supply current. The figures in this section and
-the next come from the CI run on 67533bc. The bias cell switches a second
+the next come from the CI run on a8faba8. The bias cell switches a second
 unit into R_B, so every bias current falls to 0.42 to 0.44 of its normal
 value, and every resistor that sets a level from a mirrored current switches
 a unit with it, so the telescopic stack keeps its margins. The load R_L
@@ -166,9 +166,9 @@ settled value 68 to 103 us after the wake-up into normal mode and 73 to
 100 us into low-power mode. The sense nodes start at ``vcmi``, not centred,
 and the servo removes the level that this leaves at the amplifier outputs.
 Until it has, the output carries more than 0.3 mV of ripple at the chopping
-frequency: for 48 to 62 us after a wake-up into normal mode and 99 to
+frequency: for 47 to 62 us after a wake-up into normal mode and 99 to
 127 us into low-power mode (``signoff sim signoff/channel.toml wake_up
-wake_up_lp --corner C --samples 0``, and the CI run on 67533bc). Average the output over whole chop
+wake_up_lp --corner C --samples 0``, and the CI run on a8faba8). Average the output over whole chop
 periods in that time, or wait for it.
 
 ================  ====  ====  =========================================
@@ -209,7 +209,7 @@ the output common mode spreads with a sigma of 8 to 9 mV.
 
 The table is generated from the values that ``signoff run`` leaves for each
 configuration. ``bash .ci/run`` makes it on every landing. The committed
-table comes from the CI run on 67533bc.
+table comes from the CI run on a8faba8.
 
 Typical curves
 --------------

@@ -274,7 +274,7 @@ With ``lp`` high the bias current falls to r of normal, and R_L grows from
 makes up for the transconductance, the capacitive division and the
 settling at 500 kHz together. The terms at tt come from the bias_modes bench
 (schematic) and from amp_ac, amp_ac_lp, mode_step and noise_lp (extracted)
-in the CI run on 67533bc, as do the figures below:
+in the CI run on a8faba8, as do the figures below:
 
 ========================  ===========  ===========  ==========
 Term                      Normal       Low power    Ratio

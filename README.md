@@ -33,7 +33,7 @@ simulates their extracted layouts (capacitance only), with estimated wire
 loads left on the nets between cells. bias, lpf and servo are schematics, so
 signoff's own table marks these rows as met on the schematic. The channel
 figures come from the `signoff run` of signoff/channel.toml that `bash
-.ci/run` made on commit 67533bc, whose circuits and benches are those of
+.ci/run` made on commit a8faba8, whose circuits and benches are those of
 this commit. To remake a figure, run `signoff sim signoff/channel.toml BENCH
 --corner C` with the bench named in the row. The stack and cascode margins
 read device probes, which only the schematics carry, so they come from the
@@ -139,8 +139,8 @@ run started centred in that mode.
 | Supply current with pd high, normal mode (wake_up) | 1 uA | 1.08 nA | 0.99 nA | 1.28 nA | 1.30 nA |
 | Supply current with pd high, lp high (wake_up_lp) | 1 uA | 1.48 nA | 1.00 nA | 46.16 nA | 2.34 nA |
 | Wake-up into normal mode, output within 1% (wake_up) | 200 us | 85.8 us | 103.2 us | 69.7 us | 68.2 us |
-| Wake-up into low-power mode, output within 1% (wake_up_lp) | 200 us | 88.4 us | 100.1 us | 75.5 us | 72.7 us |
-| Wake-up into normal mode, ripple within 0.3 mV (wake_up, project row wake_ripple) | 200 us | 59.5 us | 61.5 us | 47.5 us | 51.5 us |
+| Wake-up into low-power mode, output within 1% (wake_up_lp) | 200 us | 88.3 us | 100.1 us | 75.5 us | 72.8 us |
+| Wake-up into normal mode, ripple within 0.3 mV (wake_up, project row wake_ripple) | 200 us | 59.5 us | 61.5 us | 46.5 us | 51.5 us |
 | Wake-up into low-power mode, ripple within 0.3 mV (wake_up_lp, project row wake_ripple_lp) | 200 us | 118.5 us | 116.5 us | 126.5 us | 98.5 us |
 | lp raised while running, output within 1% (mode_change, unmet) | 200 us, tt and ss_cold | 292.0 us, fails | over 300 us, fails |  |  |
 | lp lowered while running, output within 1% (mode_change_normal) | 200 us, tt and ss_cold | 67.5 us | 83.2 us |  |  |
@@ -216,16 +216,21 @@ make sim
 make test
 ```
 
-On one 8-core machine, `bash .ci/run` on commit 67533bc, whose circuits and
-benches are those of this commit, took 1,850 s of wall time and 212 CPU
-minutes (209.2 user, 2.9 system), against the specification's aim of 30
-minutes. The channel configuration's rows took 1,402 s and its planted
-faults 230 s, and every configuration ended in SIGNOFF PASS. The low-power
-mismatch deck is the largest new cost: 120 runs of about 40 CPU-s each,
-with its first pass cut to one period and its time step to 1/200 of the
-2 us period. The two wake-up benches add eight runs of 430 us
-of simulated time. Moving a row out of CI would leave it ungated, so the
-next step is a cheaper deck, not fewer rows.
+On one 8-core machine, `bash .ci/run` on commit a8faba8, whose circuits and
+benches are those of this commit, took 2,500 s of wall time and 279 CPU
+minutes (275.6 user, 3.7 system), against the specification's aim of 30
+minutes. The channel configuration's rows took 1,928 s and its planted
+faults 309 s. The channel ended in SIGNOFF OPEN, with the one unmet row of
+signoff/pending, and every other configuration in SIGNOFF PASS. The two
+mismatch decks are the largest cost: 120 runs each, 4,814 s of run time in
+normal mode and 4,728 s in low-power mode, with the low-power deck's first
+pass cut to one period and its time step to 1/200 of the 2 us period. The
+two wake-up benches run eight runs of 230 us (132 to 196 s each) and the
+two mode-change benches four runs of about 330 us (215 to 250 s each). The
+same script on 67533bc, with the wake-up runs at 430 us and no mode-change
+bench, took 1,850 s and 212 CPU minutes; the cause of the difference was
+not traced. Moving a row out of CI would leave it ungated, so the next step
+is a cheaper deck, not fewer rows.
 
 ## Layout of the project
 
