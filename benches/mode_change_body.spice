@@ -66,8 +66,6 @@ let span = 1e6*change_time
 echo "change_at_us = $&span"
 let span = 1e6*stop_time
 echo "stop_us = $&span"
-let span = change_time + 0.1e-6
-set change_edge = "$&span"
 
 * Run stage 0, the settled reference in lp_end, then stage 1, the change
 * from lp_start. Each stage takes its centred levels from an operating

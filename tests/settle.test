@@ -57,7 +57,6 @@ test settle-10 {the reference is not the final value} -body {
         level {0.5 1.2 1.08 1.09} 1.0
 } -match near -result {1.833333 1e-6}
 
-# Reject a signal that never settles
 # Period means against a reference, timed from before the first mid-time
 test settle-means-1 {the last mean outside the band} -body {
     saiga::measure::settle::means {1 3 5 7} {0.5 0.95 1.02 1.0} 0.01 1.0 0 -1
@@ -75,6 +74,7 @@ test settle-means-error-1 {a zero reference is still refused} -body {
     saiga::measure::settle::means {1 3} {0.5 1.0} 0.01 0 0 -1
 } -returnCodes error -result {reference of output is zero, a relative band needs a nonzero one}
 
+# Reject a signal that never settles
 test settle-error-1 {a drift outside its band} -body {
     saiga::measure::settle::time $time 0.01 2e-6 \
         i(vdd) $supply -1.5e-3 v(drift) $drift 0.9
